@@ -1,0 +1,287 @@
+# Waveform measurements
+package require Tcl 8.6
+package require math::fourier
+
+namespace eval ::measure {
+    namespace export read_table column sample_at crossing window_mean worst \
+        sndr decimate_levels replay_wakeup
+}
+
+# Read an ngspice wrdata file written with wr_singlescale and wr_vecnames
+proc ::measure::read_table {path} {
+    if {![file readable $path]} {
+        error "measure: no table at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 2} {
+        error "measure: $path holds no data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "measure: $path has no header line"
+        }
+    }
+
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "measure: $path line $number has [llength $fields] fields, expected $width"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "measure: $path line $number has a non-number '$field'"
+            }
+        }
+        lappend rows $fields
+    }
+    return [dict create names $names rows $rows]
+}
+
+# Pick one named column of a table as a list
+proc ::measure::column {table name} {
+    set index [lsearch -exact [dict get $table names] $name]
+    if {$index < 0} {
+        error "measure: no column '$name' in [dict get $table names]"
+    }
+    set values {}
+    foreach row [dict get $table rows] {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# Interpolate v(t) linearly at each requested time
+proc ::measure::sample_at {times values at} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "measure: sample_at needs two equal lists of at least two points"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set result {}
+    set index 0
+    foreach time $at {
+        if {$time < $first || $time > $last} {
+            error "measure: time $time lies outside the record ($first to $last)"
+        }
+        while {$index < $count - 2 && [lindex $times $index+1] < $time} {
+            incr index
+        }
+        if {[lindex $times $index] > $time} {
+            set index 0
+            while {$index < $count - 2 && [lindex $times $index+1] < $time} {
+                incr index
+            }
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        if {$t1 == $t0} {
+            lappend result $v1
+        } else {
+            lappend result [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $result
+}
+
+# Find the crossings of a level in one direction (rise or fall) after a start time
+proc ::measure::crossing {times values level edge {from -Inf} {count 1}} {
+    if {$edge ni {rise fall}} {
+        error "measure: edge must be rise or fall, not '$edge'"
+    }
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: crossing needs two equal lists of at least two points"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time > $from} {
+            set up [expr {$previous < $level && $value >= $level}]
+            set down [expr {$previous > $level && $value <= $level}]
+            if {($edge eq "rise" && $up) || ($edge eq "fall" && $down)} {
+                set at [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+                if {$at >= $from} {
+                    lappend found $at
+                    if {$count > 0 && [llength $found] == $count} {
+                        break
+                    }
+                }
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    if {[llength $found] == 0 || ($count > 0 && [llength $found] < $count)} {
+        error "measure: only [llength $found] $edge crossings of $level after $from"
+    }
+    return $found
+}
+
+# Average v(t) over a window by the trapezoid rule
+proc ::measure::window_mean {times values start stop} {
+    if {!($stop > $start)} {
+        error "measure: window $start to $stop is empty"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$start < $first || $stop > $last} {
+        error "measure: window $start to $stop lies outside the record"
+    }
+    set inner {}
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            lappend inner $time $value
+        }
+    }
+    set edges [sample_at $times $values [list $start $stop]]
+    set points [list $start [lindex $edges 0] {*}$inner $stop [lindex $edges 1]]
+    set area 0.0
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 eq ""} {
+            break
+        }
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Pick the value of largest magnitude, keeping its sign
+proc ::measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "measure: worst of nothing"
+    }
+    set pick [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "measure: worst of a non-number '$value'"
+        }
+        if {abs($value) > abs($pick)} {
+            set pick $value
+        }
+    }
+    return $pick
+}
+
+# SNDR of a coherent record with its tone in tone_bin, over bins 1 to band_bins.
+# A Hann window keeps the shaped noise above the band from leaking into it. Its lobes put
+# the tone in tone_bin +/- 1 and the mean in bins 0 and 1, so those bins are left out of
+# the noise.
+proc ::measure::sndr {samples tone_bin band_bins} {
+    set count [llength $samples]
+    if {$count < 16 || ($count & ($count - 1)) != 0} {
+        error "measure: sndr needs a power-of-two record, got $count samples"
+    }
+    if {$tone_bin < 3 || $tone_bin + 1 > $band_bins || $band_bins >= $count / 2} {
+        error "measure: tone bin $tone_bin must lie inside band 3 to [expr {$band_bins - 1}]"
+    }
+    set pi [expr {acos(-1)}]
+    set windowed {}
+    set n 0
+    foreach value $samples {
+        if {![string is double -strict $value]} {
+            error "measure: sndr sample '$value' is not a number"
+        }
+        lappend windowed [expr {$value * 0.5 * (1.0 - cos(2 * $pi * $n / $count))}]
+        incr n
+    }
+
+    set spectrum [::math::fourier::dft $windowed]
+    set signal 0.0
+    set noise 0.0
+    for {set bin 2} {$bin <= $band_bins} {incr bin} {
+        lassign [lindex $spectrum $bin] re im
+        set power [expr {$re * $re + $im * $im}]
+        if {abs($bin - $tone_bin) <= 1} {
+            set signal [expr {$signal + $power}]
+        } else {
+            set noise [expr {$noise + $power}]
+        }
+    }
+    if {$signal <= 0.0} {
+        error "measure: no tone in bin $tone_bin"
+    }
+    if {$noise <= 0.0} {
+        error "measure: no noise in the band, the record cannot be real"
+    }
+    return [expr {10.0 * log10($signal / $noise)}]
+}
+
+# Turn thermometer sums into quantizer levels Y = (ones - 9) / 9
+proc ::measure::decimate_levels {sums} {
+    set levels {}
+    foreach sum $sums {
+        set ones [expr {round($sum)}]
+        if {abs($sum - $ones) > 0.25 || $ones < 0 || $ones > 18} {
+            error "measure: thermometer sum $sum is not a whole count of 0 to 18"
+        }
+        lappend levels [expr {($ones - 9) / 9.0}]
+    }
+    return $levels
+}
+
+# Replay the loop equations from the run's own output and find when the loop has woken.
+# Each list holds one value per clock, taken at the end of phase 1 in full-scale units.
+# An update counts as settled within relative times its own size plus a small floor.
+proc ::measure::replay_wakeup {x y v1 v2 cm1 cm2 relative floor cm_relative} {
+    set count [llength $x]
+    foreach name {y v1 v2 cm1 cm2} {
+        if {[llength [set $name]] != $count} {
+            error "measure: replay needs equal records, $name has [llength [set $name]] of $count"
+        }
+    }
+    if {$count < 12} {
+        error "measure: replay needs at least 12 clocks, got $count"
+    }
+
+    # Final common modes from the last quarter of the record
+    set tail [expr {$count - $count / 4}]
+    foreach name {cm1 cm2} {
+        set sum 0.0
+        foreach value [lrange [set $name] $tail end] {
+            set sum [expr {$sum + $value}]
+        }
+        set final($name) [expr {$sum / ($count - $tail)}]
+    }
+
+    # Mark each clock whose update, or common mode, breaks the loop equations
+    set last_bad -1
+    for {set n 1} {$n < $count - 1} {incr n} {
+        set xn [lindex $x $n]
+        set yn [lindex $y $n]
+        set e_now [expr {[lindex $v2 $n] - $yn / 2.0}]
+        set e_before [expr {[lindex $v2 $n-1] - [lindex $y $n-1] / 2.0}]
+        set step1 [expr {[lindex $v1 $n+1] - [lindex $v1 $n]}]
+        set step2 [expr {[lindex $v2 $n+1] - [lindex $v2 $n]}]
+        set want1 [expr {($xn - $yn) / 2.0}]
+        set want2 [expr {[lindex $v1 $n] - $yn + $xn / 2.0 + $e_now - $e_before}]
+        set bad [expr {abs($step1 - $want1) > $relative * abs($want1) + $floor
+                       || abs($step2 - $want2) > $relative * abs($want2) + $floor}]
+        foreach name {cm1 cm2} {
+            set value [lindex [set $name] $n]
+            if {abs($value - $final($name)) > $cm_relative * abs($final($name))} {
+                set bad 1
+            }
+        }
+        if {$bad} {
+            set last_bad $n
+        }
+    }
+    if {$last_bad >= $tail - 1} {
+        error "measure: the loop never follows its equations (last miss at clock $last_bad of $count)"
+    }
+    return [expr {max(1, $last_bad + 1)}]
+}
+
+package provide palisade::measure 1.0

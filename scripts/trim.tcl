@@ -1,0 +1,202 @@
+#!/usr/bin/env tclsh
+# Trim bench of the comparator slice
+
+source [file join [file dirname [file normalize [info script]]] trim_search.tcl]
+
+# Read the run settings
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREF} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts stderr "error: $name is not set"
+        exit 1
+    }
+}
+set supply $::env(SIGNOFF_VDD)
+set reference $::env(SIGNOFF_VREF)
+foreach value [list $supply $reference] {
+    if {![string is double -strict $value]} {
+        puts stderr "error: bad supply or reference '$value'"
+        exit 1
+    }
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![file readable $::env($name)]} {
+        puts stderr "error: $::env($name) can't be read"
+        exit 1
+    }
+}
+
+set period 312.5e-9
+set segment 741.0
+set drive_step 2.5
+set comparators {0 9 17}
+
+# Write the deck
+set deck [file join $::env(SIGNOFF_DIR) trim_bench.sp]
+set file [open $deck w]
+puts $file "trim bench of the comparator slice
+.include $::env(SIGNOFF_HEADER)
+.include $::env(SIGNOFF_NETLIST)
+xdut inp inn refp refn clk trim0 trim1 trim2 trim3 out vdd 0 comparator
+vsupply vdd 0 $supply
+cout out 0 10f
+vrefp refp_src 0 0.4
+rrefp refp_src refp 5k
+vrefn refn_src 0 0.4
+rrefn refn_src refn 5k
+vinp inp_src 0 0.4
+rinp inp_src inp 2k
+vinn inn_src 0 0.4
+rinn inn_src inn 2k
+vclk clk_src 0 pulse(0 $supply 10n 0.1n 0.1n 156.15n $period)
+rclk clk_src clk 100"
+foreach bit {0 1 2 3} {
+    puts $file "vtrim$bit trim${bit}_src 0 0\nrtrim$bit trim${bit}_src trim$bit 1k"
+}
+puts $file ".end"
+close $file
+
+# Start one simulator for the whole run, so that one mismatch draw holds
+cd $::env(SIGNOFF_DIR)
+set log [open [file join $::env(SIGNOFF_DIR) trim_bench.log] w]
+if {[catch {open "|stdbuf -oL ngspice -p [list $deck] 2>@1" r+} simulator]} {
+    puts stderr "error: can't start ngspice: $simulator"
+    exit 1
+}
+fconfigure $simulator -buffering line
+
+# Send commands and collect the answer up to a marker
+proc command {lines} {
+    global simulator log
+    foreach line [split $lines \n] {
+        puts $simulator $line
+    }
+    puts $simulator "echo END_OF_ANSWER"
+    set answer {}
+    while {1} {
+        if {[gets $simulator line] < 0} {
+            error "ngspice stopped"
+        }
+        puts $log $line
+        if {$line eq "END_OF_ANSWER"} {
+            break
+        }
+        if {[regexp -nocase {error|too small|singular|aborted} $line]} {
+            error "ngspice: $line"
+        }
+        lappend answer $line
+    }
+    return $answer
+}
+
+command "set num_threads=1"
+
+# Put a comparator's taps on the slice through the divider's source impedance
+proc set_taps {comparator} {
+    global reference segment
+    set positive [expr {$comparator + 10}]
+    set negative [expr {27 - $comparator}]
+    set lines {}
+    foreach {name tap} [list refp $positive refn $negative] {
+        set voltage [expr {$tap * $reference / 36.0}]
+        set resistance [expr {$segment * $tap * (36 - $tap) / 36.0}]
+        lappend lines "alter v${name} dc = $voltage" "alter r${name} = $resistance"
+    }
+    command [join $lines \n]
+    return [expr {($positive - $negative) * $reference / 36.0 * 1000.0}]
+}
+
+proc set_code {code} {
+    global supply
+    set lines {}
+    foreach bit {0 1 2 3} {
+        set voltage [expr {(($code >> $bit) & 1) * $supply}]
+        lappend lines "alter vtrim$bit dc = $voltage"
+    }
+    command [join $lines \n]
+}
+
+# Run a number of clocks at one differential input (mV) and read the decision of each
+proc decisions {input clocks} {
+    global period supply
+    set positive [expr {0.4 + $input / 2000.0}]
+    set negative [expr {0.4 - $input / 2000.0}]
+    set stop [expr {10e-9 + $clocks * $period + 120e-9}]
+    set lines [list "alter vinp dc = $positive" "alter vinn dc = $negative" \
+                   "tran 0.5n $stop"]
+    for {set clock 1} {$clock <= $clocks} {incr clock} {
+        set time [expr {10e-9 + $clock * $period + 110e-9}]
+        lappend lines "meas tran decision$clock find v(out) at=$time"
+    }
+    lappend lines "destroy all"
+    set answer [command [join $lines \n]]
+    set result {}
+    for {set clock 1} {$clock <= $clocks} {incr clock} {
+        set found [lsearch -inline -regexp $answer "^decision$clock\\s*=\\s*\\S+"]
+        if {![regexp "^decision$clock\\s*=\\s*(\\S+)" $found -> voltage]
+            || ![string is double -strict $voltage]} {
+            error "no decision at clock $clock"
+        }
+        lappend result [expr {$voltage > $supply / 2.0 ? 1 : 0}]
+    }
+    return $result
+}
+
+# Threshold trial: the decision at the second rising edge of a fresh run
+proc trial {input} {
+    return [lindex [decisions $input 1] end]
+}
+
+# Tester trial: wait two clocks, then seven decisions
+proc tester {drive code} {
+    set_code $code
+    return [lrange [decisions $drive 9] 2 end]
+}
+
+proc threshold {tap} {
+    return [trim_search::crossing trial [expr {$tap - 100.0}] [expr {$tap + 100.0}] 12]
+}
+
+if {[catch {
+    set before {}
+    set after {}
+    set codes {}
+    foreach comparator $comparators {
+        set tap [set_taps $comparator]
+
+        # Threshold before trim
+        set_code 8
+        set error_before [expr {[threshold $tap] - $tap}]
+        lappend before $error_before
+        if {$comparator == 9} {
+            set offset $error_before
+        }
+
+        # Tester search with the half-step drive
+        set code [trim_search::search [list tester [expr {$tap + $drive_step}]]]
+        lappend codes $code
+
+        # Threshold after trim
+        set_code $code
+        lappend after [expr {[threshold $tap] - $tap}]
+        puts stderr [format "comparator %d: error %.2f mV before, code %d, %.2f mV after" \
+                         $comparator $error_before $code [lindex $after end]]
+    }
+    set worst_before [trim_search::worst $before]
+    set worst_after [trim_search::worst $after]
+} message]} {
+    puts stderr "error: $message"
+    catch {puts $simulator quit}
+    catch {close $simulator}
+    close $log
+    exit 1
+}
+catch {puts $simulator quit}
+catch {close $simulator}
+close $log
+
+puts [format "offset_mv = %.3f" $offset]
+puts [format "error_before_mv = %.3f" $worst_before]
+puts [format "error_after_mv = %.3f" $worst_after]
+foreach comparator $comparators code $codes {
+    puts "code_$comparator = $code"
+}

@@ -1,0 +1,91 @@
+# Synthetic loop records
+namespace eval ::loop_records {}
+
+# Quantize V2 with the 18 flash thresholds (2k - 17)/36
+proc ::loop_records::quantize {v2} {
+    set ones 0
+    for {set k 0} {$k < 18} {incr k} {
+        if {$v2 > (2 * $k - 17) / 36.0} {
+            incr ones
+        }
+    }
+    return [expr {($ones - 9) / 9.0}]
+}
+
+# Run the ideal loop equations on a sine in bin of a record of count clocks
+proc ::loop_records::run {count amplitude bin} {
+    set pi [expr {acos(-1)}]
+    set v1 0.0
+    set v2 0.0
+    set e_before 0.0
+    set record [dict create x {} y {} v1 {} v2 {}]
+    for {set n 0} {$n < $count} {incr n} {
+        set x [expr {$amplitude * sin(2 * $pi * $bin * $n / $count)}]
+        set y [quantize $v2]
+        set e [expr {$v2 - $y / 2.0}]
+        foreach name {x y v1 v2} {
+            dict lappend record $name [set $name]
+        }
+        set next1 [expr {$v1 + ($x - $y) / 2.0}]
+        set v2 [expr {$v2 + $v1 - $y + $x / 2.0 + $e - $e_before}]
+        set v1 $next1
+        set e_before $e
+    }
+    return $record
+}
+
+# A wake-up record: reset until clock release, then the loop with optional faults.
+# Options: error and tau (each step short by error * exp(-j / tau), j clocks after release),
+# gain (every step scaled), cm_tau (common modes settling from 0.3 V), constant (x held at amplitude).
+proc ::loop_records::wake {count amplitude release options} {
+    set error [expr {[dict exists $options error] ? [dict get $options error] : 0.0}]
+    set tau [expr {[dict exists $options tau] ? [dict get $options tau] : 1.0}]
+    set gain [expr {[dict exists $options gain] ? [dict get $options gain] : 1.0}]
+    set cm_tau [expr {[dict exists $options cm_tau] ? [dict get $options cm_tau] : 0.0}]
+    set constant [expr {[dict exists $options constant] ? [dict get $options constant] : 0}]
+
+    set pi [expr {acos(-1)}]
+    set v1 0.0
+    set v2 0.0
+    set e_before 0.0
+    set record [dict create x {} y {} v1 {} v2 {} cm1 {} cm2 {}]
+    for {set n 0} {$n < $count} {incr n} {
+        if {$constant} {
+            set x $amplitude
+        } else {
+            set x [expr {$amplitude * sin(2 * $pi * 3 * $n / $count)}]
+        }
+        set y [expr {$n < $release ? 0.0 : [quantize $v2]}]
+        set e [expr {$v2 - $y / 2.0}]
+        set cm 0.4
+        if {$cm_tau > 0} {
+            set cm [expr {0.4 - 0.1 * exp(-$n / $cm_tau)}]
+        }
+        foreach name {x y v1 v2} {
+            dict lappend record $name [set $name]
+        }
+        dict lappend record cm1 $cm
+        dict lappend record cm2 $cm
+
+        if {$n < $release} {
+            continue
+        }
+        set short [expr {$error * exp(-($n - $release) / double($tau))}]
+        set scale [expr {$gain * (1.0 - $short)}]
+        set step1 [expr {$scale * ($x - $y) / 2.0}]
+        set step2 [expr {$scale * ($v1 - $y + $x / 2.0 + $e - $e_before)}]
+        set v1 [expr {$v1 + $step1}]
+        set v2 [expr {$v2 + $step2}]
+        set e_before $e
+    }
+    return $record
+}
+
+# The record as the argument list of measure::replay_wakeup
+proc ::loop_records::lists {record} {
+    set result {}
+    foreach name {x y v1 v2 cm1 cm2} {
+        lappend result [dict get $record $name]
+    }
+    return $result
+}
