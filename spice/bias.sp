@@ -14,12 +14,11 @@ xms3 kick vbn vssb vss sg13_lv_nmos w=20u l=2u ng=2 $ copy of the core current p
 xms1 vbp kick vssb vss sg13_lv_nmos w=1u l=0.13u $ pulls vbp down from the zero state
 
 * Sink the output currents, sources apart from the core so that the OTAs' kicks stay out of it
-xm5 ib1 vbno vss vss sg13_lv_nmos w=20u l=2u ng=2 $ 2.5 uA for the first OTA
-xm6 ib2 vbno vss vss sg13_lv_nmos w=20u l=2u ng=2 $ 2.5 uA for the second OTA
+xm5 ib1 vbn vss vss sg13_lv_nmos w=20u l=2u ng=2 $ 2.5 uA for the first OTA
+xm6 ib2 vbn vss vss sg13_lv_nmos w=20u l=2u ng=2 $ 2.5 uA for the second OTA
 
 * Filter the bias lines
-xrfn vbn vbno vss rppd w=0.5u l=40u $ 20 kohm with 0.5 pF keeps the OTAs' kicks off the core
-xcfn vbno vss cap_cmim w=18u l=18u
+xcfn vbn vss cap_cmim w=18u l=18u $ 0.5 pF keeps the OTAs' kicks off the core
 xcfp vbp vdd cap_cmim w=18u l=18u
 
 * Power down

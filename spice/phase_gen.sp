@@ -2,8 +2,8 @@
 .subckt phase_gen clk en rstl p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab rst rstb clkc ena enab vddg vdd vss
 
 * Buffer the enable, always on
-xenb enab en vdd vss sg13g2_inv_1
-xena ena enab vdd vss sg13g2_inv_2
+xenb enab en vdd vss sg13g2_inv_4 $ sharp edge on the header, divider switch and bias gates; a slow one stalls ngspice at enable
+xena ena enab vdd vss sg13g2_inv_4
 
 * Synchronise the enable and gate the clock, always on
 xsync1 sync1 clk vdd ena vdd vss sg13g2_dfrbpq_1
@@ -21,10 +21,10 @@ xcnt2 cnt2 gk cnt1 sync vddg vss sg13g2_dfrbpq_1
 xcnt3 cnt3 gk cnt2 sync vddg vss sg13g2_dfrbpq_1
 xcnt4 done gk cnt3 sync vddg vss sg13g2_dfrbpq_1
 
-* Hold the loop in reset until release, and whenever RSTL is high
+* Hold the loop in reset until release, and whenever RSTL is high; always on, so reset holds in power-down
 xrun run rstl done vddg vss sg13g2_nor2b_1
-xrst rst run vddg vss sg13g2_inv_1
-xrstb rstb rst vddg vss sg13g2_inv_1
+xrst rst sync run vdd vss sg13g2_nand2_1
+xrstb rstb rst vdd vss sg13g2_inv_1
 
 * Clock the comparators from the first edge after release; RSTL never holds them
 xcgate clkci gk done vddg vss sg13g2_lgcp_1
@@ -41,22 +41,46 @@ xr1 r1 gkb q2 vddg vss sg13g2_nor2_1
 xr2 r2 gk q1 vddg vss sg13g2_nor2_1
 
 * Delay each early phase by 2 ns for its late phase
-xrd1 r1 r1r vss rppd w=0.5u l=56u $ 29 kohm with 100 fF: 2 ns to half swing
-xcd1 r1r vss cap_cmim w=8.2u l=8.2u
-xbd1 r1d r1r vddg vss sg13g2_buf_1
+xe1d0 e10 r1 vddg vss sg13g2_dlygate4sd3_1
+xe1c0 e10 vss cap_cmim w=9u l=9u $ 120 fF loads stretch each delay cell to about 1 ns
+xe1d1 e11 e10 vddg vss sg13g2_dlygate4sd3_1
+xe1c1 e11 vss cap_cmim w=9u l=9u
+xe1b r1d e11 vddg vss sg13g2_buf_1
 xl1 l1 r1 r1d vddg vss sg13g2_or2_1 $ late phase rises with the early one, falls 2 ns after it
-xrd2 r2 r2r vss rppd w=0.5u l=56u
-xcd2 r2r vss cap_cmim w=8.2u l=8.2u
-xbd2 r2d r2r vddg vss sg13g2_buf_1
+xe2d0 e20 r2 vddg vss sg13g2_dlygate4sd3_1
+xe2c0 e20 vss cap_cmim w=9u l=9u
+xe2d1 e21 e20 vddg vss sg13g2_dlygate4sd3_1
+xe2c1 e21 vss cap_cmim w=9u l=9u
+xe2b r2d e21 vddg vss sg13g2_buf_1
 xl2 l2 r2 r2d vddg vss sg13g2_or2_1
 
-* Delay each late phase by 4 ns for the non-overlap
-xro1 p1 q1r vss rppd w=0.5u l=112u $ 58 kohm with 100 fF: at least 5 ns between phases with the gates
-xco1 q1r vss cap_cmim w=8.2u l=8.2u
-xbo1 q1 q1r vddg vss sg13g2_buf_1
-xro2 p2 q2r vss rppd w=0.5u l=112u
-xco2 q2r vss cap_cmim w=8.2u l=8.2u
-xbo2 q2 q2r vddg vss sg13g2_buf_1
+* Delay each late phase for the non-overlap
+xo1d0 o10 p1 vddg vss sg13g2_dlygate4sd3_1
+xo1c0 o10 vss cap_cmim w=12.7u l=12.7u $ six delay cells with 240 fF loads: at least 5 ns between phases at ff_hot
+xo1d1 o11 o10 vddg vss sg13g2_dlygate4sd3_1
+xo1c1 o11 vss cap_cmim w=12.7u l=12.7u
+xo1d2 o12 o11 vddg vss sg13g2_dlygate4sd3_1
+xo1c2 o12 vss cap_cmim w=12.7u l=12.7u
+xo1d3 o13 o12 vddg vss sg13g2_dlygate4sd3_1
+xo1c3 o13 vss cap_cmim w=12.7u l=12.7u
+xo1d4 o14 o13 vddg vss sg13g2_dlygate4sd3_1
+xo1c4 o14 vss cap_cmim w=12.7u l=12.7u
+xo1d5 o15 o14 vddg vss sg13g2_dlygate4sd3_1
+xo1c5 o15 vss cap_cmim w=12.7u l=12.7u
+xo1b q1 o15 vddg vss sg13g2_buf_1
+xo2d0 o20 p2 vddg vss sg13g2_dlygate4sd3_1
+xo2c0 o20 vss cap_cmim w=12.7u l=12.7u
+xo2d1 o21 o20 vddg vss sg13g2_dlygate4sd3_1
+xo2c1 o21 vss cap_cmim w=12.7u l=12.7u
+xo2d2 o22 o21 vddg vss sg13g2_dlygate4sd3_1
+xo2c2 o22 vss cap_cmim w=12.7u l=12.7u
+xo2d3 o23 o22 vddg vss sg13g2_dlygate4sd3_1
+xo2c3 o23 vss cap_cmim w=12.7u l=12.7u
+xo2d4 o24 o23 vddg vss sg13g2_dlygate4sd3_1
+xo2c4 o24 vss cap_cmim w=12.7u l=12.7u
+xo2d5 o25 o24 vddg vss sg13g2_dlygate4sd3_1
+xo2c5 o25 vss cap_cmim w=12.7u l=12.7u
+xo2b q2 o25 vddg vss sg13g2_buf_1
 
 * Drive the switch lines
 xp1n p1n l1 vddg vss sg13g2_inv_2
