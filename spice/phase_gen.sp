@@ -20,13 +20,14 @@ xcnt1 cnt1 gk vddg sync vddg vss sg13g2_dfrbpq_1
 xcnt2 cnt2 gk cnt1 sync vddg vss sg13g2_dfrbpq_1
 xcnt3 cnt3 gk cnt2 sync vddg vss sg13g2_dfrbpq_1
 xcnt4 done gk cnt3 sync vddg vss sg13g2_dfrbpq_1
+xcnt5 done2 gk done sync vddg vss sg13g2_dfrbpq_1 $ releases the loop one edge after the first comparator clock
 
 * Hold the loop in reset until release, and whenever RSTL is high; always on, so reset holds in power-down
-xrun run rstl done vddg vss sg13g2_nor2b_1
+xrun run rstl done2 vddg vss sg13g2_nor2b_1
 xrst rst sync run vdd vss sg13g2_nand2_1
 xrstb rstb rst vdd vss sg13g2_inv_1
 
-* Clock the comparators from the first edge after release; RSTL never holds them
+* Clock the comparators one edge before release, so the first update has a fresh decision; RSTL never holds them
 xcgate clkci gk done vddg vss sg13g2_lgcp_1
 xclkc clkc clkci vddg vss sg13g2_buf_4
 
