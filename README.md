@@ -55,7 +55,30 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is a schematic figure (no layout is drawn yet) from `signoff sim signoff/palisade.toml BENCH` runs of this revision; the real-number model is not built, so there is no model figure yet. Unmet rows are listed with their reasons in `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| SNDR at -4 dBFS, transistors | >= 72 dB | not measured | | | tran_sndr |
+| DC transfer error | <= 1 %FS | not measured | stops | stops | dc_transfer |
+| wake-up time | <= 3 us | loop overloads | stops | not measured | wakeup |
+| bias start-up | <= 1 us | 0.354 us | 0.416 us | 0.302 us | bias_startup |
+| active power | <= 300 uW | POWER_TT | | | power |
+| power-down current | <= 2 uA | | | 1.965 uA | powerdown |
+| phase margin, integrator 1 | >= 55 deg | 62.0 | 63.4 | 57.8 | ota_loop |
+| phase margin, integrator 2 | >= 55 deg | 65.3 | 74.7 | 59.5 | ota_loop |
+| CMFB phase margin, integrator 1 | >= 45 deg | 62.5 | 59.7 | 63.9 | ota_loop |
+| CMFB phase margin, integrator 2 | >= 45 deg | 87.5 | 82.2 | 88.7 | ota_loop |
+| OTA DC gain, integrator 1 / 2 | (model input) | 55.0 / 54.4 dB | 56.3 / 55.8 dB | 51.7 / 51.3 dB | ota_loop |
+| output common mode settled after enable, integrator 1 / 2 | <= 1.3 us | 0.745 / 0.432 us | 0.745 / 0.589 us | 0.745 / 0.276 us | ota_start |
+| trim span | >= 30 mV | 39.3 mV | stops | 66.8 mV | trim_range |
+| trim step, bits 0 to 3 | 4.3 to 5.7 mV | 5.79, 5.56, 5.49, 4.92 mV | stops | 9.95, 7.07, 8.26, 8.39 mV | trim_range |
+| held injection droop | <= 0.5 mV | 0.0011 mV | stops | HOLD_FF | injection_hold |
+| threshold through the pins in trim mode | <= 11.1 mV | TEST_TT | | | test_mode |
+
+"stops" means that ngspice ends the run with "timestep too small" before a figure is printed; "loop overloads" means that the run completes but V2 swings to 0.94 of full scale, so the integrator updates never settle onto the loop equations. The power-down current is split as bias 0.28 uA, integrator 1 0.64 uA, integrator 2 0.66 uA, injection 0.01 uA, phase logic behind its header 0.37 uA and divider below 0.01 uA.
+
+The leakage figures behind the power-down design are in doc/leakage.md, the design review's findings and their coverage in doc/design_review.rst, and the failures met while designing in doc/design_notes.md.
 
 ## Running it
 
@@ -77,4 +100,10 @@ make test
 
 ## CPU
 
-CPU_TABLE
+The whole modulator has about 1570 MOS (flash 532, phase_gen 517, dac_select 292, injection 104, the two integrators with their OTAs 112, bias and divider switch the rest). A 14-clock wake-up run at tt took about 10 minutes of one core while seven other runs shared the machine, about 30 s a clock, and an earlier timing of a single run gave 12 s a clock at reltol 1e-3. CI on 8 cores runs every bench at once, so the transistor spectrum (273 clocks) and the DC transfer runs (139 clocks each) are capped at 40 and 30 minutes and cannot finish there; they are listed in `signoff/pending`. The block benches finish within a few minutes each.
+
+| run | clocks | seconds a clock | wall time on 8 cores |
+|---|---|---|---|
+| wakeup, tt | 32 | about 30 (shared) | about 16 min |
+| dc_transfer, one input | 139 | about 30 (shared) | capped at 30 min |
+| tran_sndr, tt | 273 | about 30 (shared) | capped at 40 min |

@@ -14,6 +14,14 @@ Each delayed capacitor now samples V2 on one plate and its own cycle's Y/2 tap o
 
 The first spectrum procedure fitted and removed the tone and the mean before a Hann window. On 256-point records of the ideal loop it read 50 to 60 dB instead of about 85 dB, because forcing bins 0 and tone to zero removes the leakage that the window's neighbouring bins rely on to cancel. The procedure now windows the raw record, counts the tone over its three main-lobe bins and leaves bins 0 and 1 out of the noise. The ideal loop then reads 84 to 85 dB at every record length from 1024 to 16384 points (tcltest case sndr-7).
 
+### The loop released one clock before the first decision
+
+In the first whole-modulator wake-up run, the integrators were released on the same edge that latched the comparator clock enable, so the first update used a stale DOUT (Y = -8/9) and kicked V1 to 0.63 and V2 to 1.33 of full scale; the loop never recovered. The loop is now released one edge after the comparator clock starts, and the first update starts from V1 = V2 = 0 with a fresh decision.
+
+### The loop overloads at tt
+
+With the release fixed, the tt wake-up run still lets V2 reach 0.94 of full scale against 0.49 in the behavioural run. Replaying the loop equations on the run shows the first integrator's updates within 1% but the flash reading V2 well short of its settled value: the second OTA's phase-2 loop bandwidth is 3.9 to 6.6 MHz (ota_loop), so V2 is still settling when the flash latches at the start of phase 1. Not fixed yet: the second OTA needs about twice its phase-2 bandwidth; the rows that depend on the converting loop are listed in signoff/pending.
+
 ## Comparator and flash
 
 ### Thresholds of the end comparators moved by a step
