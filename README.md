@@ -63,7 +63,7 @@ Every figure below is a schematic figure (no layout is drawn yet) from `signoff 
 | DC transfer error | <= 1 %FS | not measured | stops | stops | dc_transfer |
 | wake-up time | <= 3 us | loop overloads | stops | not measured | wakeup |
 | bias start-up | <= 1 us | 0.354 us | 0.416 us | 0.302 us | bias_startup |
-| active power | <= 300 uW | POWER_TT | | | power |
+| active power | <= 300 uW | stops at 5.63 us | | | power |
 | power-down current | <= 2 uA | | | 1.965 uA | powerdown |
 | phase margin, integrator 1 | >= 55 deg | 62.0 | 63.4 | 57.8 | ota_loop |
 | phase margin, integrator 2 | >= 55 deg | 65.3 | 74.7 | 59.5 | ota_loop |
@@ -73,8 +73,8 @@ Every figure below is a schematic figure (no layout is drawn yet) from `signoff 
 | output common mode settled after enable, integrator 1 / 2 | <= 1.3 us | 0.745 / 0.432 us | 0.745 / 0.589 us | 0.745 / 0.276 us | ota_start |
 | trim span | >= 30 mV | 39.3 mV | stops | 66.8 mV | trim_range |
 | trim step, bits 0 to 3 | 4.3 to 5.7 mV | 5.79, 5.56, 5.49, 4.92 mV | stops | 9.95, 7.07, 8.26, 8.39 mV | trim_range |
-| held injection droop | <= 0.5 mV | 0.0011 mV | stops | HOLD_FF | injection_hold |
-| threshold through the pins in trim mode | <= 11.1 mV | TEST_TT | | | test_mode |
+| held injection droop | <= 0.5 mV | 0.0007 mV | stops | 0.0013 mV | injection_hold |
+| threshold through the pins in trim mode | <= 11.1 mV | not finished in 20 min | | | test_mode |
 
 "stops" means that ngspice ends the run with "timestep too small" before a figure is printed; "loop overloads" means that the run completes but V2 swings to 0.94 of full scale, so the integrator updates never settle onto the loop equations. The power-down current is split as bias 0.28 uA, integrator 1 0.64 uA, integrator 2 0.66 uA, injection 0.01 uA, phase logic behind its header 0.37 uA and divider below 0.01 uA.
 
@@ -107,3 +107,5 @@ The whole modulator has about 1570 MOS (flash 532, phase_gen 517, dac_select 292
 | wakeup, tt | 32 | about 30 (shared) | about 16 min |
 | dc_transfer, one input | 139 | about 30 (shared) | capped at 30 min |
 | tran_sndr, tt | 273 | about 30 (shared) | capped at 40 min |
+| power, tt | 18 | about 60 (1 ns steps) | stops at 5.63 us after 18 min |
+| test_mode, tt | 50 | over 24 | not finished in 20 min |
