@@ -100,7 +100,7 @@ make test
 
 ## CPU
 
-The whole modulator has about 1570 MOS (flash 532, phase_gen 517, dac_select 292, injection 104, the two integrators with their OTAs 112, bias and divider switch the rest). A 14-clock wake-up run at tt took about 10 minutes of one core while seven other runs shared the machine, about 30 s a clock, and an earlier timing of a single run gave 12 s a clock at reltol 1e-3. CI on 8 cores runs every bench at once, so the transistor spectrum (273 clocks) and the DC transfer runs (139 clocks each) are capped at 40 and 30 minutes and cannot finish there; they are listed in `signoff/pending`. The block benches finish within a few minutes each.
+The whole modulator has about 1570 MOS (flash 532, phase_gen 517, dac_select 292, injection 104, the two integrators with their OTAs 112, bias and divider switch the rest). A 32-clock wake-up run at tt took about 16 minutes of one core while seven other runs shared the machine, about 30 s a clock, and an earlier timing of a single run gave 12 s a clock at reltol 1e-3. CI on 8 cores runs every bench at once, so the transistor spectrum (273 clocks) and the DC transfer runs (139 clocks each) are capped at 40 and 30 minutes and cannot finish there; they are listed in `signoff/pending`. The block benches finish within a few minutes each.
 
 | run | clocks | seconds a clock | wall time on 8 cores |
 |---|---|---|---|

@@ -42,7 +42,7 @@ The first flash netlist gave the test switches their gate and source swapped, so
 
 ### Trim step spread over the corners
 
-A capacitive trim on the StrongARM's internal nodes shifts the threshold by a fraction of the input pair's overdrive, which grows from ss_cold to ff_hot, so the step varied from 2.45 to 8.01 mV against the 4.3 to 5.7 mV window (trim_range, first cut). A kicked-gate trim brought ss_cold to 4.4 mV at tt-like spread but stalled ngspice at ff_hot. The step stays outside its window and is listed in signoff/pending.
+A capacitive trim on the StrongARM's internal nodes shifts the threshold by a fraction of the input pair's overdrive, which grows from ss_cold to ff_hot, so the step varied from 2.45 to 8.01 mV against the 4.3 to 5.7 mV window (trim_range, first cut). A kicked-gate trim tried on the way reached 4.4 mV a step at ss_cold but stalled ngspice at ff_hot. The comparator now in place keeps a capacitive trim, whose step is 4.9 to 5.8 mV at tt and 7.1 to 9.9 mV at ff_hot (trim_range), so the step stays outside its window and is listed in signoff/pending.
 
 ## Amplifiers and bias
 
