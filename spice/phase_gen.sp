@@ -57,7 +57,7 @@ xl2 l2 r2 r2d vddg vss sg13g2_or2_1
 
 * Delay each late phase for the non-overlap
 xo1d0 o10 p1 vddg vss sg13g2_dlygate4sd3_1
-xo1c0 o10 vss cap_cmim w=12.7u l=12.7u $ six delay cells with 240 fF loads: at least 5 ns between phases at ff_hot
+xo1c0 o10 vss cap_cmim w=12.7u l=12.7u $ six delay cells with 240 fF loads for 5 ns between phases at ff_hot; four gave 4.0 ns there
 xo1d1 o11 o10 vddg vss sg13g2_dlygate4sd3_1
 xo1c1 o11 vss cap_cmim w=12.7u l=12.7u
 xo1d2 o12 o11 vddg vss sg13g2_dlygate4sd3_1

@@ -70,7 +70,7 @@ The first divider had t36 and vref as separate ports with nothing between them, 
 
 ### Phase non-overlap too short at ff_hot
 
-Delay cells that give 6.7 ns of non-overlap at ss_cold give 3 ns at ff_hot. Six delay cells with 240 fF loads now give at least 5 ns at ff_hot.
+Four delay cells with 120 fF loads gave 6.7 ns of non-overlap at ss_cold but 3.0 ns at ff_hot, and with 240 fF loads 4.0 ns at ff_hot (phase_gen bench). The chain now has six cells with 240 fF loads, which should give about 6 ns at ff_hot; that chain's phase_gen bench run did not finish in this session, so its non-overlap is not measured yet.
 
 ### ngspice replaces a node named like a parameter
 
