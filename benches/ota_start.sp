@@ -166,16 +166,21 @@ let d2 = vecmax(abs(v(v2p) - v(v2n))*hold)*1e3
 echo hold_diff1_mv = $&d1
 echo hold_diff2_mv = $&d2
 
-* supply power of each integrator and the bias after release
+* supply power of each integrator and the bias after release, and their power-down currents
 meas tran i1 avg i(vdd1) from=2.2u to=3.6u
 meas tran i2 avg i(vdd2) from=2.2u to=3.6u
 meas tran ibs avg i(vddb) from=2.2u to=3.6u
 meas tran o1 avg i(vdd1) from=0.3u to=0.49u
 meas tran o2 avg i(vdd2) from=0.3u to=0.49u
+meas tran ob avg i(vddb) from=0.3u to=0.49u
 let off1 = -o1*1e6
 let off2 = -o2*1e6
+let offb = -ob*1e6
+let offt = off1 + off2 + offb
 echo off1_ua = $&off1
 echo off2_ua = $&off2
+echo offb_ua = $&offb
+echo off_total_ua = $&offt
 let pw1 = -i1*v(vdd)[0]*1e6
 let pw2 = -i2*v(vdd)[0]*1e6
 let pwb = -ibs*v(vdd)[0]*1e6

@@ -31,7 +31,7 @@ rinn inns inn 100
 
 .control
 save i(vsup) i(vbias) i(vint1) i(vint2) i(vinj) i(vphase) i(vdiv) i(vkeep)
-tran 1n $&t1
+tran 1n $&t1 0 5n
 meas tran isup avg i(vsup) from=$&t0 to=$&t1
 meas tran ibias avg i(vbias) from=$&t0 to=$&t1
 meas tran iint1 avg i(vint1) from=$&t0 to=$&t1
@@ -61,6 +61,6 @@ let keeper_uw = -1e6*vrefc*ikeep
 echo "keeper_uw = $&keeper_uw"
 let pins_uw = -1e6*vdd_level*isup
 echo "pins_uw = $&pins_uw"
-rusage totcputime
+rusage traniter tranpoints trantime
 .endc
 .end

@@ -2,7 +2,6 @@ powerdown: whole modulator with EN low and the clock running, current by block
 .include $ROOT/benches/include/cells.sp
 .include $ROOT/benches/include/core.sp
 .include $ROOT/benches/include/pins.sp
-.include $ROOT/benches/include/idle.sp
 
 .param period=312.5n t0=2u t1=3u
 
@@ -25,11 +24,19 @@ vinn inns 0 0.4
 rinp inps inp 100
 rinn inns inn 100
 
+* Park the test pins as the tester leaves them, each on its own source
+rrstl rstl 0 1k
+rtest test 0 1k
+vatp atps 0 0.4
+vatn atns 0 0.4
+ratp atps atp 1k
+ratn atns atn 1k
+
 .csparam t0={t0} t1={t1} vrefc={vref} vddc={vdd}
 
 .control
-save i(vsup) i(vbias) i(vint1) i(vint2) i(vinj) i(vphase) i(vdiv) i(vkeep)
-tran 1n $&t1
+save i(vsup) i(vbias) i(vint1) i(vint2) i(vinj) i(vphase) i(vdiv) i(vkeep) i(vinp) i(vinn) i(vatp) i(vatn)
+tran 1n $&t1 0 5n
 meas tran isup avg i(vsup) from=$&t0 to=$&t1
 meas tran ibias avg i(vbias) from=$&t0 to=$&t1
 meas tran iint1 avg i(vint1) from=$&t0 to=$&t1
@@ -38,6 +45,10 @@ meas tran iinj avg i(vinj) from=$&t0 to=$&t1
 meas tran iphase avg i(vphase) from=$&t0 to=$&t1
 meas tran idiv avg i(vdiv) from=$&t0 to=$&t1
 meas tran ikeep avg i(vkeep) from=$&t0 to=$&t1
+meas tran iinp avg i(vinp) from=$&t0 to=$&t1
+meas tran iinn avg i(vinn) from=$&t0 to=$&t1
+meas tran iatp avg i(vatp) from=$&t0 to=$&t1
+meas tran iatn avg i(vatn) from=$&t0 to=$&t1
 let i_off_ua = -1e6*(isup+ibias+iint1+iint2+iinj+iphase+idiv+ikeep)
 echo "i_off_ua = $&i_off_ua"
 let i_bias_ua = -1e6*ibias
@@ -56,6 +67,22 @@ let i_keeper_ua = -1e6*ikeep
 echo "i_keeper_ua = $&i_keeper_ua"
 let i_pins_ua = -1e6*isup
 echo "i_pins_ua = $&i_pins_ua"
-rusage totcputime
+* Current out of each input and test pin's source, and the worst of the four
+let pin_inp_na = -1e9*iinp
+echo "pin_inp_na = $&pin_inp_na"
+let pin_inn_na = -1e9*iinn
+echo "pin_inn_na = $&pin_inn_na"
+let pin_atp_na = -1e9*iatp
+echo "pin_atp_na = $&pin_atp_na"
+let pin_atn_na = -1e9*iatn
+echo "pin_atn_na = $&pin_atn_na"
+let pin_max_na = abs(pin_inp_na)
+foreach pin pin_inn_na pin_atp_na pin_atn_na
+  if abs($pin) > pin_max_na
+    let pin_max_na = abs($pin)
+  end
+end
+echo "pin_max_na = $&pin_max_na"
+rusage traniter tranpoints trantime
 .endc
 .end

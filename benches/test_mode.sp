@@ -28,7 +28,7 @@ vinn inn 0 0.4
 
 .control
 save v(clk) v(atps) v(atns) v(dout9) v(dout8) v(dout10) v(vdd)
-tran 2n $&tstop
+tran 2n $&tstop 0 5n
 let drive = v(atps)-v(atns)
 let d8 = v(dout8)/v(vdd)
 let d9 = v(dout9)/v(vdd)
@@ -36,6 +36,6 @@ let d10 = v(dout10)/v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata test_mode.txt v(clk) drive d8 d9 d10
-rusage totcputime
+rusage traniter tranpoints trantime
 .endc
 .end

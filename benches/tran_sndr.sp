@@ -4,8 +4,8 @@ tran_sndr: whole modulator converting a -4 dBFS tone
 .include $ROOT/benches/include/pins.sp
 .include $ROOT/benches/include/idle.sp
 
-* Record: skip clocks, then nrec clocks with the tone in bin
-.param period=312.5n ten=200n skip=16 nrec=256 bin=3
+* Record: skip clocks, then nrec clocks with the tone in bin, its third harmonic inside the band
+.param period=312.5n ten=200n skip=16 nrec=256 bin=2
 .param fin={bin/(nrec*period)} amp={0.4*pow(10, -4/20)}
 
 * Drive the pins through source resistance
@@ -25,11 +25,11 @@ rinn inns inn 100
 
 .control
 save v(clk) v(en) v(inps) v(inns) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17)
-tran 2n $&tstop
+tran 2n $&tstop 0 5n
 let dsum = (v(dout0)+v(dout1)+v(dout2)+v(dout3)+v(dout4)+v(dout5)+v(dout6)+v(dout7)+v(dout8)+v(dout9)+v(dout10)+v(dout11)+v(dout12)+v(dout13)+v(dout14)+v(dout15)+v(dout16)+v(dout17))/v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata tran_sndr.txt v(clk) v(en) v(inps) v(inns) dsum
-rusage totcputime
+rusage traniter tranpoints trantime
 .endc
 .end

@@ -1,9 +1,10 @@
 trim range of the comparator slice
 
 * slice on the taps of comparator 9
-xdut inp inn refp refn clk trim0 trim1 trim2 trim3 out vdd 0 comparator
+xdut inp inn refp refn clk clkb trim0 trim1 trim2 trim3 out outb vdd 0 comparator
 vsupply vdd 0 {vdd}
 cout out 0 10f
+coutb outb 0 10f
 
 * taps t19 and t18 with their divider source impedance
 vrefp refp_src 0 {19*vref/36}
@@ -11,15 +12,18 @@ rrefp refp_src refp 6.65k
 vrefn refn_src 0 {18*vref/36}
 rrefn refn_src refn 6.67k
 
-* differential input at 0.4 V common mode
-vinp inp_src 0 0.4
+* differential input at the flash's operating common mode, 18.5 taps
+.param common_mode = {18.5*vref/36}
+vinp inp_src 0 {common_mode}
 rinp inp_src inp 2k
-vinn inn_src 0 0.4
+vinn inn_src 0 {common_mode}
 rinn inn_src inn 2k
 
 * clock, 3.2 MHz
-vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 156.15n 312.5n)
+vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 156.05n 312.5n)
 rclk clk_src clk 100
+vclkb clkb_src 0 pulse({vdd} 0 10.05n 0.2n 0.2n 156.05n 312.5n)
+rclkb clkb_src clkb 100
 
 * trim code
 vtrim0 trim0_src 0 0
@@ -37,6 +41,8 @@ let supply = @vsupply[dc]
 let tap = (@vrefp[dc] - @vrefn[dc])*1000
 set supply = "$&supply"
 set tap = "$&tap"
+let common_mode = @vinp[dc]
+set common_mode = "$&common_mode"
 set failed = 0
 
 * threshold of each code by bisection, one decision a trial at the second rising edge
@@ -59,8 +65,8 @@ foreach code 0 8 9 10 12 15
   set high = "$&highest"
 
   * the end points must give 0 and 1
-  let vp = 0.4 + $low/2000
-  let vn = 0.4 - $low/2000
+  let vp = $common_mode + $low/2000
+  let vn = $common_mode - $low/2000
   alter vinp dc = $&vp
   alter vinn dc = $&vn
   tran 0.5n 450n
@@ -70,8 +76,8 @@ foreach code 0 8 9 10 12 15
     set failed = 1
   end
   destroy all
-  let vp = 0.4 + $high/2000
-  let vn = 0.4 - $high/2000
+  let vp = $common_mode + $high/2000
+  let vn = $common_mode - $high/2000
   alter vinp dc = $&vp
   alter vinn dc = $&vn
   tran 0.5n 450n
@@ -85,8 +91,8 @@ foreach code 0 8 9 10 12 15
   let count = 0
   while count < 14
     let middle = ($low + $high)/2
-    let vp = 0.4 + middle/2000
-    let vn = 0.4 - middle/2000
+    let vp = $common_mode + middle/2000
+    let vn = $common_mode - middle/2000
     alter vinp dc = $&vp
     alter vinn dc = $&vn
     set middle = "$&middle"
@@ -123,10 +129,10 @@ let step2 = ($threshold_12 - $threshold_8)/4
 let step3 = ($threshold_8 - $threshold_0)/8
 let offset = $threshold_8 - $tap
 echo "span_mv = $&span"
-echo "step_b0_mv = $&step0"
-echo "step_b1_mv = $&step1"
-echo "step_b2_mv = $&step2"
-echo "step_b3_mv = $&step3"
+echo "step0_mv = $&step0"
+echo "step1_mv = $&step1"
+echo "step2_mv = $&step2"
+echo "step3_mv = $&step3"
 echo "offset_mv = $&offset"
 .endc
 .end

@@ -26,7 +26,7 @@ rinn inns inn 100
 .control
 save v(clk) v(en) v(inps) v(inns) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17)
 save v(xdut.xcore.v1p) v(xdut.xcore.v1n) v(xdut.xcore.v2p) v(xdut.xcore.v2n)
-tran 2n $&tstop
+tran 2n $&tstop 0 5n
 let dsum = (v(dout0)+v(dout1)+v(dout2)+v(dout3)+v(dout4)+v(dout5)+v(dout6)+v(dout7)+v(dout8)+v(dout9)+v(dout10)+v(dout11)+v(dout12)+v(dout13)+v(dout14)+v(dout15)+v(dout16)+v(dout17))/v(vdd)
 let v1d = (v(xdut.xcore.v1p)-v(xdut.xcore.v1n))/0.8
 let v2d = (v(xdut.xcore.v2p)-v(xdut.xcore.v2n))/0.8
@@ -35,6 +35,6 @@ let cm2 = (v(xdut.xcore.v2p)+v(xdut.xcore.v2n))/2
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(clk) v(en) v(inps) v(inns) dsum v1d v2d cm1 cm2
-rusage totcputime
+rusage traniter tranpoints trantime
 .endc
 .end

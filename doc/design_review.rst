@@ -98,3 +98,78 @@ Second review
      - major
      - The second integrator's output common mode is 18.5 d, and the tester drives at 18.5 d (0.411 V).
      - ``trim`` on comparators 0 and 17.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read netlist by netlist and its whole-modulator deck was timed with the simulator's statistics. The repairs below are in this revision; figures name the bench that made them and are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The whole modulator took 35 s of CPU a clock (1570 MOS, 611 timepoints, 4.1 iterations each), about 20 CPU-hours for CI.
+     - blocking
+     - 976 MOS: the phase generator is hand-written transistor logic (121 MOS against 517 in kit cells), the tap selection is decoded by series switches straight from the set-reset latches' complementary outputs (144 MOS against 292), one clock inverter drives the whole flash, and the injection switches and decode are single devices where the node allows (76 MOS). The whole-modulator decks take a 5 ns maximum step. Starved delay ramps that stalled the transient were replaced (doc/design_notes.md).
+     - ``make cpu`` (MOS count, timepoints a clock, iterations a timepoint, seconds a clock, in the README's CPU table); CI's own wall time.
+   * - R12
+     - ngspice stopped at ss_cold in power-down (NaN operating point) and at the enable edge.
+     - blocking
+     - The gated supply is pulled to VSS in power-down, the bias core sits behind a PMOS header with every core node held at VSS, and every integrator and injection plate has a keeper in power-down. No simulator option is added; the decks keep gear at reltol 1e-3 with a 5 ns maximum step.
+     - Every whole-modulator bench at every corner it names; ``bias_startup``, ``ota_start`` and ``integrator_settle`` run to their ends at every corner, and at tt with reltol 5e-3 and with trapezoidal integration.
+   * - R13
+     - The second OTA's phase-2 loop bandwidth (3.9 to 6.6 MHz) left V2 unsettled when the flash latched, and the loop overloaded.
+     - blocking
+     - Both OTAs spend their power budget on bandwidth: phase-2 unity-gain frequencies of 21.9 to 46.8 MHz (integrator 1) and 14.8 to 26.2 MHz (integrator 2); a 12Cu capacitor holds the second integrator's feedback factor in phase 1.
+     - ``ota_loop`` prints each phase's unity-gain frequency; rows ``integrator1_settling`` and ``integrator2_settling`` (at most 0.1% of a full-scale step left at the end of the phase, met at every corner, worst 0.018% and 0.023% at ss_cold).
+   * - R14
+     - The trim step follows the input pair's overdrive (4.9 to 5.8 mV at tt, 7.1 to 9.9 mV at ff_hot).
+     - major
+     - Not fixed. Two redesign rounds tried MIM and MOS trim units on the branch nodes and several tail and input sizings; the largest step stayed 2.1 to 2.6 times the smallest over corners and taps (doc/design_notes.md).
+     - ``trim_range`` prints ``step0_mv`` to ``step3_mv``; rows ``trim_span`` and ``trim_error`` in signoff/pending.
+   * - R15
+     - Comparator 0 sat more than 100 mV from its tap in 3 of 30 samples.
+     - major
+     - Mechanism found, not fixed: the tail edge kicks the taps through their source impedance (the string holds the charge for 3 to 4 ns), which moves comparators 0 and 17 by +65 to +70 and -48 to -60 mV with no mismatch; a slow tail removes it but decides in 20 ns.
+     - Rows ``offset_sigma`` and ``trim_error`` in signoff/pending.
+   * - R16
+     - Power-down current was 1.965 uA at ff_hot against 2 uA.
+     - major
+     - Bias sinks on a switched foot and the bias core behind a header: bias and both integrators draw 0.095 uA at ff_hot.
+     - Row ``powerdown_current``: 0.624 uA at ff_hot, printed per block (logic 0.483 uA).
+   * - R17
+     - A post's error message was reported garbled, and ``make build`` did not regenerate the loop-gain deck.
+     - minor
+     - ``make build`` regenerates every generated deck each time.
+     - tcltest case ``replay-8`` checks the message with its count substituted.
+   * - R18
+     - INP, INN, ATP and ATN were loaded in power-down through half-on PMOS switches (96 nA and 7.0 uA at tt).
+     - major
+     - Every PMOS switch gate is driven from the always-on supply by gates whose inputs are 0 in power-down, so it sits at VDD; every NMOS gate sits at VSS.
+     - Row ``pin_leakage`` (at most 10 nA a pin): 1.05 nA at tt, met at ss_cold, 100.1 nA at ff_hot where the off switches leak at 105 C (signoff/pending).
+   * - R19
+     - Trim ran at 0.400 V while the flash works at 18.5 d (0.411 V).
+     - major
+     - The trim command, ``trim_range`` and the tester drive all use 18.5 d, computed once in each.
+     - ``trim`` and ``trim_range`` on comparators 0, 9 and 17.
+   * - R20
+     - The transistor spectrum could not see HD3 (tone in bin 3 of 256).
+     - major
+     - The tone sits in bin 2 of the 256-clock record (25 kHz), so HD3 falls at 75 kHz in the band.
+     - tcltest cases ``sndr-8`` (the ideal loop plus -66 dBc HD3 reads 64 to 66.5 dB), ``sndr-9`` and ``sndr-10`` (the same harmonic with the tone in bin 3 reads 72 to 75 dB).
+   * - R21
+     - ``figure_test_mode`` was called but never defined.
+     - major
+     - Written: comparator 9's threshold from the last low and first high decision over a rising ramp, with its neighbours checked on their sides.
+     - tcltest cases ``test_mode-1`` to ``test_mode-5`` on synthetic ramps; row ``test_mode_threshold``.
+   * - R22
+     - ``injection_hold`` could not see a wrong stored charge, and the decode made before it broke.
+     - major
+     - The bench alternates the error's sign every cycle and prints each capacitor's held value against the applied error and the charge drawn in each phase 2; the park switch now opens when the toggle moves and closes with phase 2, a full non-overlap after the sampling switch opens.
+     - Rows ``injection_store`` (held error 0.9 to 9.7%, at most 25%; a capacitor storing V2 against the common mode reads about 800%) and ``injection_droop`` (0.036 mV worst, at ff_hot); tcltest cases ``hold-1`` to ``hold-5``.

@@ -78,15 +78,15 @@ lappend lines {*}[split [string trim {
 .param g1v={ph==1 ? vdd : 0}
 .param g2v={ph==2 ? vdd : 0}
 
-* sampling branch, vg side to vg in phase 2 and to vcm in phase 1
+* sampling branch, vg side to vg in phase 2 and to vcm in phase 1, switches as in the integrators
 .subckt branch vg far1 far2 vcmn g1 g1b g2 g2b vdd vss w=14.6u l=14.6u
 xc a b cap_cmim w={w} l={l}
-xsa a g2 vg vss sg13_lv_nmos w=2u l=0.13u
-xsb a g1 vcmn vss sg13_lv_nmos w=2u l=0.13u
-xf1n b g1 far1 vss sg13_lv_nmos w=2u l=0.13u
-xf1p b g1b far1 vdd sg13_lv_pmos w=4u l=0.13u
-xf2n b g2 far2 vss sg13_lv_nmos w=2u l=0.13u
-xf2p b g2b far2 vdd sg13_lv_pmos w=4u l=0.13u
+xsa a g2 vg vss sg13_lv_nmos w=4u l=0.13u
+xsb a g1 vcmn vss sg13_lv_nmos w=4u l=0.13u
+xf1n b g1 far1 vss sg13_lv_nmos w=4u l=0.3u
+xf1p b g1b far1 vdd sg13_lv_pmos w=8u l=0.3u
+xf2n b g2 far2 vss sg13_lv_nmos w=4u l=0.3u
+xf2p b g2b far2 vdd sg13_lv_pmos w=8u l=0.3u
 .ends branch
 
 * first integrator network, one side
@@ -94,20 +94,26 @@ xf2p b g2b far2 vdd sg13_lv_pmos w=4u l=0.13u
 xcf out vg cap_cmim w=29.2u l=36.5u
 xin vg lev lev vcm g1 g1b g2 g2b vdd vss branch w=14.6u l=36.5u
 xs2 vcm out lev vcm g1 g1b g2 g2b vdd vss branch w=14.6u l=14.6u
-xw1 vg vss cparasitic c=10f
-xw2 out vss cparasitic c=10f
+xw1 vg vss cparasitic c=15f
+xw2 out vss cparasitic c=20f
 .ends net1
 
 * second integrator network, one side
+* The flash inputs are 18 PMOS gates of 8 um by 0.4 um, evaluating (source and drain
+* high) in phase 1 and precharged (low) in phase 2. The hold capacitor loads vg in phase 1,
+* and its resistor only gives the open plate a DC path in phase 2.
 .subckt net2 vg out lev vcm g1 g1b g2 g2b vdd vss
 xcf out vg cap_cmim w=14.6u l=14.6u
 xmain vg lev lev vcm g1 g1b g2 g2b vdd vss branch w=14.6u l=14.6u
 xff vg lev lev vcm g1 g1b g2 g2b vdd vss branch w=7.3u l=14.6u
 xdir vg out lev vcm g1 g1b g2 g2b vdd vss branch w=14.6u l=14.6u
 xdel vg out lev vcm g1 g1b g2 g2b vdd vss branch w=14.6u l=14.6u
-xflash out vss cparasitic c=90f
-xw1 vg vss cparasitic c=10f
-xw2 out vss cparasitic c=10f
+xsh vg g2b h vss sg13_lv_nmos w=2u l=0.13u
+xch h vss cap_cmim w=20.66u l=30.99u
+rh h vss 1e10
+xflash g1 out g1 vdd sg13_lv_pmos w=144u l=0.4u ng=18
+xw1 vg vss cparasitic c=20f
+xw2 out vss cparasitic c=30f
 .ends net2
 }] \n]
 lappend lines "" "* amplifier copies with the common-mode loop opened"
@@ -165,7 +171,7 @@ foreach {i cell network ref} {1 ota net1 vcm 2 ota2 net2 vcmo} {
         lappend nodesets "v($node)=0.4"
     }
     foreach copy [list xo$i xc$i] {
-        foreach {node value} {n1p 0.4 n1n 0.4 mid 0.4 tail 0.85 etail 0.85 cmd 0.35 cmp 0.72} {
+        foreach {node value} {n1p 0.28 n1n 0.28 mid 0.28 tail 0.77 etail 0.8 cmd 0.3 cmp 0.7} {
             lappend nodesets "v($copy.$node)=$value"
         }
     }

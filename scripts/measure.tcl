@@ -177,14 +177,14 @@ proc ::measure::worst {values} {
 # SNDR of a coherent record with its tone in tone_bin, over bins 1 to band_bins.
 # A Hann window keeps the shaped noise above the band from leaking into it. Its lobes put
 # the tone in tone_bin +/- 1 and the mean in bins 0 and 1, so those bins are left out of
-# the noise.
+# the noise. A tone in bin 2 keeps its third harmonic inside a 256-clock band.
 proc ::measure::sndr {samples tone_bin band_bins} {
     set count [llength $samples]
     if {$count < 16 || ($count & ($count - 1)) != 0} {
         error "measure: sndr needs a power-of-two record, got $count samples"
     }
-    if {$tone_bin < 3 || $tone_bin + 1 > $band_bins || $band_bins >= $count / 2} {
-        error "measure: tone bin $tone_bin must lie inside band 3 to [expr {$band_bins - 1}]"
+    if {$tone_bin < 2 || $tone_bin + 1 > $band_bins || $band_bins >= $count / 2} {
+        error "measure: tone bin $tone_bin must lie inside band 2 to [expr {$band_bins - 1}]"
     }
     set pi [expr {acos(-1)}]
     set windowed {}

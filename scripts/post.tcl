@@ -89,28 +89,100 @@ proc figure_wakeup {} {
     puts [format "cm2_v = %.4f" [lindex $records 5 end]]
 }
 
-# Droop of the held injection charge, as a change of V2 in volts. A capacitor holds from
-# the end of its sampling phase 1 (toggle high for A, low for B) to the next falling edge.
+# Delayed injection capacitors: the value each one stores against the error applied, its
+# change while it holds, and the charge drawn from the virtual ground in each phase 2. A
+# capacitor samples in phase 1 (toggle high for A, low for B), holds until the next falling
+# edge and is dumped in the phase 2 after it, together with the direct capacitor.
 proc figure_hold {} {
     set table [load_run injection_hold]
     set times [measure::column $table time]
-    set edges [falling_edges $table 3e-6 0]
-    if {[llength $edges] < 4} {
-        error "post: only [llength $edges] clocks after the release"
+    set clock [measure::column $table v(clk)]
+    set high [tcl::mathfunc::max {*}$clock]
+    set falls [measure::crossing $times $clock [expr {$high / 2.0}] fall 3e-6 0]
+    set rises [measure::crossing $times $clock [expr {$high / 2.0}] rise [lindex $falls 0] 0]
+    if {[llength $falls] < 5 || [llength $rises] < 4} {
+        error "post: only [llength $falls] clocks after the release"
     }
-    set toggle [measure::sample_at $times [measure::column $table v(pa)] $edges]
-    set high [tcl::mathfunc::max {*}$toggle]
-    set plates [dict create a [measure::column $table plate_a] b [measure::column $table plate_b]]
-    set worst 0.0
+    set toggle [measure::sample_at $times [measure::column $table v(pa)] [lmap fall $falls {expr {$fall - 3e-9}}]]
+    set applied [measure::sample_at $times [measure::column $table error] [lmap fall $falls {expr {$fall - 3e-9}}]]
+    set plates [dict create a [measure::column $table held_a] b [measure::column $table held_b]]
+    set current [measure::column $table charge_current]
+
+    set droop 0.0
+    set held_error 0.0
     set holds 0
-    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] level [lrange $toggle 0 end-1] {
+    set charges {}
+    foreach start [lrange $falls 0 end-1] stop [lrange $falls 1 end] level [lrange $toggle 0 end-1] error [lrange $applied 0 end-1] {
         set holder [expr {$level > $high / 2.0 ? "a" : "b"}]
         lassign [measure::sample_at $times [dict get $plates $holder] [list [expr {$start + 20e-9}] [expr {$stop - 3e-9}]]] before after
-        set worst [expr {max($worst, abs($after - $before))}]
+        if {abs($error) < 1e-3} {
+            error "post: the applied error is only [format %.3g $error] V"
+        }
+        set droop [expr {max($droop, abs($after - $before))}]
+        set held_error [expr {max($held_error, abs($before - $error) / abs($error))}]
         incr holds
     }
+
+    # Charge of each phase 2 against the change of error it must carry, C (e[n] - e[n-1])
+    set worst_capacitance ""
+    foreach fall [lrange $falls 1 end-1] rise [lrange $rises 1 end] now [lrange $applied 1 end] before [lrange $applied 0 end-1] {
+        if {$rise eq "" || $now eq ""} {
+            break
+        }
+        set charge [expr {[measure::window_mean $times $current $fall [expr {$rise + 3e-9}]] * ($rise + 3e-9 - $fall)}]
+        set capacitance [expr {$charge / ($now - $before)}]
+        if {$worst_capacitance eq "" || abs($capacitance - 320e-15) > abs($worst_capacitance - 320e-15)} {
+            set worst_capacitance $capacitance
+        }
+    }
     puts [format "holds = %d" $holds]
-    puts [format "droop_mv = %.4f" [expr {1e3 * $worst}]]
+    puts [format "error_mv = %.4f" [expr {1e3 * abs([lindex $applied 0])}]]
+    puts [format "held_error_pct = %.3f" [expr {100.0 * $held_error}]]
+    puts [format "droop_mv = %.4f" [expr {1e3 * $droop}]]
+    puts [format "dump_capacitance_ff = %.2f" [expr {1e15 * $worst_capacitance}]]
+}
+
+# Threshold of comparator 9 seen through the test pins, from a slow rising ramp of the
+# tester drive. Each decision is taken at a rising edge and read at the next falling one.
+proc figure_test_mode {} {
+    set table [load_run test_mode]
+    set times [measure::column $table time]
+    set clock [measure::column $table v(clk)]
+    set high [tcl::mathfunc::max {*}$clock]
+    set rises [measure::crossing $times $clock [expr {$high / 2.0}] rise -Inf 0]
+    set falls [measure::crossing $times $clock [expr {$high / 2.0}] fall [lindex $rises 0] 0]
+    set count [expr {min([llength $rises], [llength $falls])}]
+    if {$count < 8} {
+        error "post: test_mode needs at least 8 decisions, got $count"
+    }
+    set rises [lrange $rises 0 $count-1]
+    set falls [lrange $falls 0 $count-1]
+    set drive [measure::sample_at $times [measure::column $table drive] $rises]
+    foreach name {d8 d9 d10} {
+        set decided($name) {}
+        foreach value [measure::sample_at $times [measure::column $table $name] $falls] {
+            lappend decided($name) [expr {$value > 0.5}]
+        }
+    }
+
+    # The decision must rise once and stay high
+    set first [lsearch -exact $decided(d9) 1]
+    if {$first < 1} {
+        error "post: comparator 9 never decides low then high over the ramp"
+    }
+    if {[lsearch -exact [lrange $decided(d9) $first end] 0] >= 0} {
+        error "post: comparator 9 falls back after its first high decision"
+    }
+
+    # The neighbours keep their sides from the first decision on
+    if {[lsearch -exact $decided(d8) 0] >= 0 || [lsearch -exact $decided(d10) 1] >= 0} {
+        error "post: comparators 8 and 10 do not stay on their sides of the ramp"
+    }
+
+    set threshold [expr {0.5 * ([lindex $drive $first-1] + [lindex $drive $first])}]
+    set tap [expr {0.8 / 36.0}]
+    puts [format "test_threshold_mv = %.3f" [expr {1e3 * $threshold}]]
+    puts [format "test_error_mv = %.3f" [expr {1e3 * abs($threshold - $tap)}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

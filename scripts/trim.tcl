@@ -28,6 +28,9 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
 set period 312.5e-9
 set segment 741.0
 set drive_step 2.5
+
+# Drive at the flash's operating common mode, 18.5 taps (the second integrator's output)
+set common_mode [expr {18.5 * $reference / 36.0}]
 set comparators {0 9 17}
 
 # Write the deck
@@ -36,19 +39,22 @@ set file [open $deck w]
 puts $file "trim bench of the comparator slice
 .include $::env(SIGNOFF_HEADER)
 .include $::env(SIGNOFF_NETLIST)
-xdut inp inn refp refn clk trim0 trim1 trim2 trim3 out vdd 0 comparator
+xdut inp inn refp refn clk clkb trim0 trim1 trim2 trim3 out outb vdd 0 comparator
 vsupply vdd 0 $supply
 cout out 0 10f
+coutb outb 0 10f
 vrefp refp_src 0 0.4
 rrefp refp_src refp 5k
 vrefn refn_src 0 0.4
 rrefn refn_src refn 5k
-vinp inp_src 0 0.4
+vinp inp_src 0 $common_mode
 rinp inp_src inp 2k
-vinn inn_src 0 0.4
+vinn inn_src 0 $common_mode
 rinn inn_src inn 2k
 vclk clk_src 0 pulse(0 $supply 10n 0.1n 0.1n 156.15n $period)
-rclk clk_src clk 100"
+rclk clk_src clk 100
+vclkb clkb_src 0 pulse($supply 0 10.05n 0.1n 0.1n 156.15n $period)
+rclkb clkb_src clkb 100"
 foreach bit {0 1 2 3} {
     puts $file "vtrim$bit trim${bit}_src 0 0\nrtrim$bit trim${bit}_src trim$bit 1k"
 }
@@ -117,9 +123,9 @@ proc set_code {code} {
 
 # Run a number of clocks at one differential input (mV) and read the decision of each
 proc decisions {input clocks} {
-    global period supply
-    set positive [expr {0.4 + $input / 2000.0}]
-    set negative [expr {0.4 - $input / 2000.0}]
+    global period supply common_mode
+    set positive [expr {$common_mode + $input / 2000.0}]
+    set negative [expr {$common_mode - $input / 2000.0}]
     set stop [expr {10e-9 + $clocks * $period + 120e-9}]
     set lines [list "alter vinp dc = $positive" "alter vinn dc = $negative" \
                    "tran 0.5n $stop"]

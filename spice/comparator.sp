@@ -1,8 +1,5 @@
 * StrongARM comparator with offset trim
-.subckt comparator inp inn refp refn clk trim0 trim1 trim2 trim3 out vdd vss
-
-* Invert the clock for the tail and the resets
-xck clkb clk vdd vss sg13g2_inv_1
+.subckt comparator inp inn refp refn clk clkb trim0 trim1 trim2 trim3 out outb vdd vss
 
 * Steer the tail current: the left branch takes refp and inn, the right inp and refn
 xmt tail clkb vdd vdd sg13_lv_pmos w=3u l=0.13u $ on while clk is high

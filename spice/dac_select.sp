@@ -1,123 +1,156 @@
 * Tap selection for the DAC and injection levels
 .subckt dac_select d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17
++ db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 db16 db17
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36
 + dacp dacn injp injn vdd vss
 
-* Decode the thermometer code to one level m, h(m) high
-xh0 h0 d0 vdd vss sg13g2_inv_1 $ m = 0, complement is d0 itself
-xh1 h1 d1 d0 vdd vss sg13g2_nor2b_1 $ high where comparator m-1 is high and m is low
-xhb1 hb1 h1 vdd vss sg13g2_inv_1
-xh2 h2 d2 d1 vdd vss sg13g2_nor2b_1
-xhb2 hb2 h2 vdd vss sg13g2_inv_1
-xh3 h3 d3 d2 vdd vss sg13g2_nor2b_1
-xhb3 hb3 h3 vdd vss sg13g2_inv_1
-xh4 h4 d4 d3 vdd vss sg13g2_nor2b_1
-xhb4 hb4 h4 vdd vss sg13g2_inv_1
-xh5 h5 d5 d4 vdd vss sg13g2_nor2b_1
-xhb5 hb5 h5 vdd vss sg13g2_inv_1
-xh6 h6 d6 d5 vdd vss sg13g2_nor2b_1
-xhb6 hb6 h6 vdd vss sg13g2_inv_1
-xh7 h7 d7 d6 vdd vss sg13g2_nor2b_1
-xhb7 hb7 h7 vdd vss sg13g2_inv_1
-xh8 h8 d8 d7 vdd vss sg13g2_nor2b_1
-xhb8 hb8 h8 vdd vss sg13g2_inv_1
-xh9 h9 d9 d8 vdd vss sg13g2_nor2b_1
-xhb9 hb9 h9 vdd vss sg13g2_inv_1
-xh10 h10 d10 d9 vdd vss sg13g2_nor2b_1
-xhb10 hb10 h10 vdd vss sg13g2_inv_1
-xh11 h11 d11 d10 vdd vss sg13g2_nor2b_1
-xhb11 hb11 h11 vdd vss sg13g2_inv_1
-xh12 h12 d12 d11 vdd vss sg13g2_nor2b_1
-xhb12 hb12 h12 vdd vss sg13g2_inv_1
-xh13 h13 d13 d12 vdd vss sg13g2_nor2b_1
-xhb13 hb13 h13 vdd vss sg13g2_inv_1
-xh14 h14 d14 d13 vdd vss sg13g2_nor2b_1
-xhb14 hb14 h14 vdd vss sg13g2_inv_1
-xh15 h15 d15 d14 vdd vss sg13g2_nor2b_1
-xhb15 hb15 h15 vdd vss sg13g2_inv_1
-xh16 h16 d16 d15 vdd vss sg13g2_nor2b_1
-xhb16 hb16 h16 vdd vss sg13g2_inv_1
-xh17 h17 d17 d16 vdd vss sg13g2_nor2b_1
-xhb17 hb17 h17 vdd vss sg13g2_inv_1
-xhb18 hb18 d17 vdd vss sg13g2_inv_1 $ m = 18, the level itself is d17
+* Select the DAC taps, dacp = t(2m) and dacn = t(36 - 2m)
+* Level m needs d(m-1) high and d(m) low: NMOS pairs on d(m-1) and db(m) up to 0.58 V, PMOS pairs on db(m-1) and d(m) above.
+* Widths give about 3 kohm a device at ss_cold; the middle taps get L = 0.5 um for its lower threshold.
+xdp0 t0 db0 dacp vss sg13_lv_nmos w=0.5u l=0.13u $ 1.12 pF of DAC capacitors settle through tap and pair in phase 2
+xdp1a t2 d0 dp1 vss sg13_lv_nmos w=0.5u l=0.13u
+xdp1b dp1 db1 dacp vss sg13_lv_nmos w=0.5u l=0.13u
+xdp2a t4 d1 dp2 vss sg13_lv_nmos w=0.5u l=0.13u
+xdp2b dp2 db2 dacp vss sg13_lv_nmos w=0.5u l=0.13u
+xdp3a t6 d2 dp3 vss sg13_lv_nmos w=0.5u l=0.13u
+xdp3b dp3 db3 dacp vss sg13_lv_nmos w=0.5u l=0.13u
+xdp4a t8 d3 dp4 vss sg13_lv_nmos w=0.5u l=0.13u
+xdp4b dp4 db4 dacp vss sg13_lv_nmos w=0.5u l=0.13u
+xdp5a t10 d4 dp5 vss sg13_lv_nmos w=0.5u l=0.3u
+xdp5b dp5 db5 dacp vss sg13_lv_nmos w=0.5u l=0.3u
+xdp6a t12 d5 dp6 vss sg13_lv_nmos w=0.5u l=0.3u
+xdp6b dp6 db6 dacp vss sg13_lv_nmos w=0.5u l=0.3u
+xdp7a t14 d6 dp7 vss sg13_lv_nmos w=1.0u l=0.3u
+xdp7b dp7 db7 dacp vss sg13_lv_nmos w=1.0u l=0.3u
+xdp8a t16 d7 dp8 vss sg13_lv_nmos w=1.0u l=0.3u
+xdp8b dp8 db8 dacp vss sg13_lv_nmos w=1.0u l=0.3u
+xdp9a t18 d8 dp9 vss sg13_lv_nmos w=1.5u l=0.5u
+xdp9b dp9 db9 dacp vss sg13_lv_nmos w=1.5u l=0.5u
+xdp10a t20 d9 dp10 vss sg13_lv_nmos w=2.0u l=0.5u
+xdp10b dp10 db10 dacp vss sg13_lv_nmos w=2.0u l=0.5u
+xdp11a t22 d10 dp11 vss sg13_lv_nmos w=3.0u l=0.5u
+xdp11b dp11 db11 dacp vss sg13_lv_nmos w=3.0u l=0.5u
+xdp12a t24 d11 dp12 vss sg13_lv_nmos w=4.5u l=0.5u
+xdp12b dp12 db12 dacp vss sg13_lv_nmos w=4.5u l=0.5u
+xdp13a t26 d12 dp13 vss sg13_lv_nmos w=8.0u l=0.5u
+xdp13b dp13 db13 dacp vss sg13_lv_nmos w=8.0u l=0.5u
+xdp14a t28 db13 dp14 vdd sg13_lv_pmos w=11.5u l=0.3u
+xdp14b dp14 d14 dacp vdd sg13_lv_pmos w=11.5u l=0.3u
+xdp15a t30 db14 dp15 vdd sg13_lv_pmos w=7.0u l=0.13u
+xdp15b dp15 d15 dacp vdd sg13_lv_pmos w=7.0u l=0.13u
+xdp16a t32 db15 dp16 vdd sg13_lv_pmos w=4.0u l=0.13u
+xdp16b dp16 d16 dacp vdd sg13_lv_pmos w=4.0u l=0.13u
+xdp17a t34 db16 dp17 vdd sg13_lv_pmos w=3.0u l=0.13u
+xdp17b dp17 d17 dacp vdd sg13_lv_pmos w=3.0u l=0.13u
+xdp18 t36 db17 dacp vdd sg13_lv_pmos w=2.0u l=0.13u
+xdn0 t36 d0 dacn vdd sg13_lv_pmos w=2.0u l=0.13u
+xdn1a t34 db0 dn1 vdd sg13_lv_pmos w=3.0u l=0.13u
+xdn1b dn1 d1 dacn vdd sg13_lv_pmos w=3.0u l=0.13u
+xdn2a t32 db1 dn2 vdd sg13_lv_pmos w=4.0u l=0.13u
+xdn2b dn2 d2 dacn vdd sg13_lv_pmos w=4.0u l=0.13u
+xdn3a t30 db2 dn3 vdd sg13_lv_pmos w=7.0u l=0.13u
+xdn3b dn3 d3 dacn vdd sg13_lv_pmos w=7.0u l=0.13u
+xdn4a t28 db3 dn4 vdd sg13_lv_pmos w=11.5u l=0.3u
+xdn4b dn4 d4 dacn vdd sg13_lv_pmos w=11.5u l=0.3u
+xdn5a t26 d4 dn5 vss sg13_lv_nmos w=8.0u l=0.5u
+xdn5b dn5 db5 dacn vss sg13_lv_nmos w=8.0u l=0.5u
+xdn6a t24 d5 dn6 vss sg13_lv_nmos w=4.5u l=0.5u
+xdn6b dn6 db6 dacn vss sg13_lv_nmos w=4.5u l=0.5u
+xdn7a t22 d6 dn7 vss sg13_lv_nmos w=3.0u l=0.5u
+xdn7b dn7 db7 dacn vss sg13_lv_nmos w=3.0u l=0.5u
+xdn8a t20 d7 dn8 vss sg13_lv_nmos w=2.0u l=0.5u
+xdn8b dn8 db8 dacn vss sg13_lv_nmos w=2.0u l=0.5u
+xdn9a t18 d8 dn9 vss sg13_lv_nmos w=1.5u l=0.5u
+xdn9b dn9 db9 dacn vss sg13_lv_nmos w=1.5u l=0.5u
+xdn10a t16 d9 dn10 vss sg13_lv_nmos w=1.0u l=0.3u
+xdn10b dn10 db10 dacn vss sg13_lv_nmos w=1.0u l=0.3u
+xdn11a t14 d10 dn11 vss sg13_lv_nmos w=1.0u l=0.3u
+xdn11b dn11 db11 dacn vss sg13_lv_nmos w=1.0u l=0.3u
+xdn12a t12 d11 dn12 vss sg13_lv_nmos w=0.5u l=0.3u
+xdn12b dn12 db12 dacn vss sg13_lv_nmos w=0.5u l=0.3u
+xdn13a t10 d12 dn13 vss sg13_lv_nmos w=0.5u l=0.3u
+xdn13b dn13 db13 dacn vss sg13_lv_nmos w=0.5u l=0.3u
+xdn14a t8 d13 dn14 vss sg13_lv_nmos w=0.5u l=0.13u
+xdn14b dn14 db14 dacn vss sg13_lv_nmos w=0.5u l=0.13u
+xdn15a t6 d14 dn15 vss sg13_lv_nmos w=0.5u l=0.13u
+xdn15b dn15 db15 dacn vss sg13_lv_nmos w=0.5u l=0.13u
+xdn16a t4 d15 dn16 vss sg13_lv_nmos w=0.5u l=0.13u
+xdn16b dn16 db16 dacn vss sg13_lv_nmos w=0.5u l=0.13u
+xdn17a t2 d16 dn17 vss sg13_lv_nmos w=0.5u l=0.13u
+xdn17b dn17 db17 dacn vss sg13_lv_nmos w=0.5u l=0.13u
+xdn18 t0 d17 dacn vss sg13_lv_nmos w=0.5u l=0.13u
 
-* Select DAC taps: dacp = t(2m), dacn = t(36 - 2m)
-xdp0 t0 dacp h0 d0 vdd vss tgate wn=4u wp=8u l=0.3u $ 1.12 pF of DAC capacitors settle through tap and switch in phase 2
-xdp1 t2 dacp h1 hb1 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp2 t4 dacp h2 hb2 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp3 t6 dacp h3 hb3 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp4 t8 dacp h4 hb4 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp5 t10 dacp h5 hb5 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp6 t12 dacp h6 hb6 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp7 t14 dacp h7 hb7 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp8 t16 dacp h8 hb8 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp9 t18 dacp h9 hb9 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp10 t20 dacp h10 hb10 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp11 t22 dacp h11 hb11 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp12 t24 dacp h12 hb12 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp13 t26 dacp h13 hb13 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp14 t28 dacp h14 hb14 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp15 t30 dacp h15 hb15 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp16 t32 dacp h16 hb16 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp17 t34 dacp h17 hb17 vdd vss tgate wn=4u wp=8u l=0.3u
-xdp18 t36 dacp d17 hb18 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn0 t36 dacn h0 d0 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn1 t34 dacn h1 hb1 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn2 t32 dacn h2 hb2 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn3 t30 dacn h3 hb3 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn4 t28 dacn h4 hb4 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn5 t26 dacn h5 hb5 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn6 t24 dacn h6 hb6 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn7 t22 dacn h7 hb7 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn8 t20 dacn h8 hb8 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn9 t18 dacn h9 hb9 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn10 t16 dacn h10 hb10 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn11 t14 dacn h11 hb11 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn12 t12 dacn h12 hb12 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn13 t10 dacn h13 hb13 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn14 t8 dacn h14 hb14 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn15 t6 dacn h15 hb15 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn16 t4 dacn h16 hb16 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn17 t2 dacn h17 hb17 vdd vss tgate wn=4u wp=8u l=0.3u
-xdn18 t0 dacn d17 hb18 vdd vss tgate wn=4u wp=8u l=0.3u
-
-* Select Y/2 taps: injp = t(9 + m), injn = t(27 - m)
-xip0 t9 injp h0 d0 vdd vss tgate wn=2u wp=4u l=0.3u $ 4Cu loads only
-xip1 t10 injp h1 hb1 vdd vss tgate wn=2u wp=4u l=0.3u
-xip2 t11 injp h2 hb2 vdd vss tgate wn=2u wp=4u l=0.3u
-xip3 t12 injp h3 hb3 vdd vss tgate wn=2u wp=4u l=0.3u
-xip4 t13 injp h4 hb4 vdd vss tgate wn=2u wp=4u l=0.3u
-xip5 t14 injp h5 hb5 vdd vss tgate wn=2u wp=4u l=0.3u
-xip6 t15 injp h6 hb6 vdd vss tgate wn=2u wp=4u l=0.3u
-xip7 t16 injp h7 hb7 vdd vss tgate wn=2u wp=4u l=0.3u
-xip8 t17 injp h8 hb8 vdd vss tgate wn=2u wp=4u l=0.3u
-xip9 t18 injp h9 hb9 vdd vss tgate wn=2u wp=4u l=0.3u
-xip10 t19 injp h10 hb10 vdd vss tgate wn=2u wp=4u l=0.3u
-xip11 t20 injp h11 hb11 vdd vss tgate wn=2u wp=4u l=0.3u
-xip12 t21 injp h12 hb12 vdd vss tgate wn=2u wp=4u l=0.3u
-xip13 t22 injp h13 hb13 vdd vss tgate wn=2u wp=4u l=0.3u
-xip14 t23 injp h14 hb14 vdd vss tgate wn=2u wp=4u l=0.3u
-xip15 t24 injp h15 hb15 vdd vss tgate wn=2u wp=4u l=0.3u
-xip16 t25 injp h16 hb16 vdd vss tgate wn=2u wp=4u l=0.3u
-xip17 t26 injp h17 hb17 vdd vss tgate wn=2u wp=4u l=0.3u
-xip18 t27 injp d17 hb18 vdd vss tgate wn=2u wp=4u l=0.3u
-xin0 t27 injn h0 d0 vdd vss tgate wn=2u wp=4u l=0.3u
-xin1 t26 injn h1 hb1 vdd vss tgate wn=2u wp=4u l=0.3u
-xin2 t25 injn h2 hb2 vdd vss tgate wn=2u wp=4u l=0.3u
-xin3 t24 injn h3 hb3 vdd vss tgate wn=2u wp=4u l=0.3u
-xin4 t23 injn h4 hb4 vdd vss tgate wn=2u wp=4u l=0.3u
-xin5 t22 injn h5 hb5 vdd vss tgate wn=2u wp=4u l=0.3u
-xin6 t21 injn h6 hb6 vdd vss tgate wn=2u wp=4u l=0.3u
-xin7 t20 injn h7 hb7 vdd vss tgate wn=2u wp=4u l=0.3u
-xin8 t19 injn h8 hb8 vdd vss tgate wn=2u wp=4u l=0.3u
-xin9 t18 injn h9 hb9 vdd vss tgate wn=2u wp=4u l=0.3u
-xin10 t17 injn h10 hb10 vdd vss tgate wn=2u wp=4u l=0.3u
-xin11 t16 injn h11 hb11 vdd vss tgate wn=2u wp=4u l=0.3u
-xin12 t15 injn h12 hb12 vdd vss tgate wn=2u wp=4u l=0.3u
-xin13 t14 injn h13 hb13 vdd vss tgate wn=2u wp=4u l=0.3u
-xin14 t13 injn h14 hb14 vdd vss tgate wn=2u wp=4u l=0.3u
-xin15 t12 injn h15 hb15 vdd vss tgate wn=2u wp=4u l=0.3u
-xin16 t11 injn h16 hb16 vdd vss tgate wn=2u wp=4u l=0.3u
-xin17 t10 injn h17 hb17 vdd vss tgate wn=2u wp=4u l=0.3u
-xin18 t9 injn d17 hb18 vdd vss tgate wn=2u wp=4u l=0.3u
+* Select the injection taps, injp = t(9 + m) and injn = t(27 - m), all NMOS
+xip0 t9 db0 injp vss sg13_lv_nmos w=0.5u l=0.3u $ 0.34 pF of injection capacitors, a third of the DAC load
+xip1a t10 d0 ip1 vss sg13_lv_nmos w=0.5u l=0.3u
+xip1b ip1 db1 injp vss sg13_lv_nmos w=0.5u l=0.3u
+xip2a t11 d1 ip2 vss sg13_lv_nmos w=0.5u l=0.3u
+xip2b ip2 db2 injp vss sg13_lv_nmos w=0.5u l=0.3u
+xip3a t12 d2 ip3 vss sg13_lv_nmos w=0.5u l=0.3u
+xip3b ip3 db3 injp vss sg13_lv_nmos w=0.5u l=0.3u
+xip4a t13 d3 ip4 vss sg13_lv_nmos w=0.5u l=0.3u
+xip4b ip4 db4 injp vss sg13_lv_nmos w=0.5u l=0.3u
+xip5a t14 d4 ip5 vss sg13_lv_nmos w=0.5u l=0.3u
+xip5b ip5 db5 injp vss sg13_lv_nmos w=0.5u l=0.3u
+xip6a t15 d5 ip6 vss sg13_lv_nmos w=0.5u l=0.3u
+xip6b ip6 db6 injp vss sg13_lv_nmos w=0.5u l=0.3u
+xip7a t16 d6 ip7 vss sg13_lv_nmos w=0.5u l=0.3u
+xip7b ip7 db7 injp vss sg13_lv_nmos w=0.5u l=0.3u
+xip8a t17 d7 ip8 vss sg13_lv_nmos w=0.5u l=0.5u
+xip8b ip8 db8 injp vss sg13_lv_nmos w=0.5u l=0.5u
+xip9a t18 d8 ip9 vss sg13_lv_nmos w=0.5u l=0.5u
+xip9b ip9 db9 injp vss sg13_lv_nmos w=0.5u l=0.5u
+xip10a t19 d9 ip10 vss sg13_lv_nmos w=0.5u l=0.5u
+xip10b ip10 db10 injp vss sg13_lv_nmos w=0.5u l=0.5u
+xip11a t20 d10 ip11 vss sg13_lv_nmos w=0.5u l=0.5u
+xip11b ip11 db11 injp vss sg13_lv_nmos w=0.5u l=0.5u
+xip12a t21 d11 ip12 vss sg13_lv_nmos w=0.5u l=0.5u
+xip12b ip12 db12 injp vss sg13_lv_nmos w=0.5u l=0.5u
+xip13a t22 d12 ip13 vss sg13_lv_nmos w=1.0u l=0.5u
+xip13b ip13 db13 injp vss sg13_lv_nmos w=1.0u l=0.5u
+xip14a t23 d13 ip14 vss sg13_lv_nmos w=1.0u l=0.5u
+xip14b ip14 db14 injp vss sg13_lv_nmos w=1.0u l=0.5u
+xip15a t24 d14 ip15 vss sg13_lv_nmos w=1.5u l=0.5u
+xip15b ip15 db15 injp vss sg13_lv_nmos w=1.5u l=0.5u
+xip16a t25 d15 ip16 vss sg13_lv_nmos w=1.5u l=0.5u
+xip16b ip16 db16 injp vss sg13_lv_nmos w=1.5u l=0.5u
+xip17a t26 d16 ip17 vss sg13_lv_nmos w=2.5u l=0.5u
+xip17b ip17 db17 injp vss sg13_lv_nmos w=2.5u l=0.5u
+xip18 t27 d17 injp vss sg13_lv_nmos w=3.5u l=0.5u
+xin0 t27 db0 injn vss sg13_lv_nmos w=3.5u l=0.5u
+xin1a t26 d0 in1 vss sg13_lv_nmos w=2.5u l=0.5u
+xin1b in1 db1 injn vss sg13_lv_nmos w=2.5u l=0.5u
+xin2a t25 d1 in2 vss sg13_lv_nmos w=1.5u l=0.5u
+xin2b in2 db2 injn vss sg13_lv_nmos w=1.5u l=0.5u
+xin3a t24 d2 in3 vss sg13_lv_nmos w=1.5u l=0.5u
+xin3b in3 db3 injn vss sg13_lv_nmos w=1.5u l=0.5u
+xin4a t23 d3 in4 vss sg13_lv_nmos w=1.0u l=0.5u
+xin4b in4 db4 injn vss sg13_lv_nmos w=1.0u l=0.5u
+xin5a t22 d4 in5 vss sg13_lv_nmos w=1.0u l=0.5u
+xin5b in5 db5 injn vss sg13_lv_nmos w=1.0u l=0.5u
+xin6a t21 d5 in6 vss sg13_lv_nmos w=0.5u l=0.5u
+xin6b in6 db6 injn vss sg13_lv_nmos w=0.5u l=0.5u
+xin7a t20 d6 in7 vss sg13_lv_nmos w=0.5u l=0.5u
+xin7b in7 db7 injn vss sg13_lv_nmos w=0.5u l=0.5u
+xin8a t19 d7 in8 vss sg13_lv_nmos w=0.5u l=0.5u
+xin8b in8 db8 injn vss sg13_lv_nmos w=0.5u l=0.5u
+xin9a t18 d8 in9 vss sg13_lv_nmos w=0.5u l=0.5u
+xin9b in9 db9 injn vss sg13_lv_nmos w=0.5u l=0.5u
+xin10a t17 d9 in10 vss sg13_lv_nmos w=0.5u l=0.5u
+xin10b in10 db10 injn vss sg13_lv_nmos w=0.5u l=0.5u
+xin11a t16 d10 in11 vss sg13_lv_nmos w=0.5u l=0.3u
+xin11b in11 db11 injn vss sg13_lv_nmos w=0.5u l=0.3u
+xin12a t15 d11 in12 vss sg13_lv_nmos w=0.5u l=0.3u
+xin12b in12 db12 injn vss sg13_lv_nmos w=0.5u l=0.3u
+xin13a t14 d12 in13 vss sg13_lv_nmos w=0.5u l=0.3u
+xin13b in13 db13 injn vss sg13_lv_nmos w=0.5u l=0.3u
+xin14a t13 d13 in14 vss sg13_lv_nmos w=0.5u l=0.3u
+xin14b in14 db14 injn vss sg13_lv_nmos w=0.5u l=0.3u
+xin15a t12 d14 in15 vss sg13_lv_nmos w=0.5u l=0.3u
+xin15b in15 db15 injn vss sg13_lv_nmos w=0.5u l=0.3u
+xin16a t11 d15 in16 vss sg13_lv_nmos w=0.5u l=0.3u
+xin16b in16 db16 injn vss sg13_lv_nmos w=0.5u l=0.3u
+xin17a t10 d16 in17 vss sg13_lv_nmos w=0.5u l=0.3u
+xin17b in17 db17 injn vss sg13_lv_nmos w=0.5u l=0.3u
+xin18 t9 d17 injn vss sg13_lv_nmos w=0.5u l=0.3u
 .ends dac_select

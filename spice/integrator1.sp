@@ -9,10 +9,17 @@ xsdp ap dacp p2 p2b vdd vss tgate $ DAC level onto the bottom plate in phase 2
 xsdn an dacn p2 p2b vdd vss tgate
 
 * Switch the top plates, opened first
-xsgp gp vcm p1e p1eb vdd vss tgate $ top plate held at the common mode while sampling
-xsgn gn vcm p1e p1eb vdd vss tgate
-xsvp gp vgp p2e p2eb vdd vss tgate $ charge transfer into the virtual ground
-xsvn gn vgn p2e p2eb vdd vss tgate
+* They stay near the common mode, where a single NMOS settles at ss_cold.
+xsgp gp p1e vcm vss sg13_lv_nmos w=4u l=0.13u $ top plate held at the common mode while sampling
+xsgn gn p1e vcm vss sg13_lv_nmos w=4u l=0.13u
+xsvp gp p2e vgp vss sg13_lv_nmos w=4u l=0.13u $ charge transfer into the virtual ground
+xsvn gn p2e vgn vss sg13_lv_nmos w=4u l=0.13u
+
+* Hold both plates at the common mode in power-down
+xkgp gp enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xkgn gn enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xkap ap enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xkan an enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Input capacitors 10Cu, bottom plate on the signal side
 xcsp1 gp ap cap_cmim w=7.3u l=7.3u $ Cu = 80 fF, input gain 10Cu/20Cu = 1/2

@@ -9,14 +9,23 @@ xsdp amp dacp p2 p2b vdd vss tgate $ DAC2 level, shared with DAC1
 xsdn amn dacn p2 p2b vdd vss tgate
 xsfp xp afp p1 p1b vdd vss tgate $ input feedforward X/2
 xsfn xn afn p1 p1b vdd vss tgate
-xszp afp vcm p2 p2b vdd vss tgate $ zero level L(18, 18) in phase 2
-xszn afn vcm p2 p2b vdd vss tgate
+xszp afp p2 vcm vss sg13_lv_nmos w=2u l=0.13u $ zero level L(18, 18) in phase 2, near the common mode
+xszn afn p2 vcm vss sg13_lv_nmos w=2u l=0.13u
 
 * Switch the shared top plates, opened first
-xsgp gp vcm p1e p1eb vdd vss tgate
-xsgn gn vcm p1e p1eb vdd vss tgate
-xsvp gp vgp p2e p2eb vdd vss tgate
-xsvn gn vgn p2e p2eb vdd vss tgate
+* They stay near the common mode, where a single NMOS settles at ss_cold.
+xsgp gp p1e vcm vss sg13_lv_nmos w=4u l=0.13u
+xsgn gn p1e vcm vss sg13_lv_nmos w=4u l=0.13u
+xsvp gp p2e vgp vss sg13_lv_nmos w=4u l=0.13u
+xsvn gn p2e vgn vss sg13_lv_nmos w=4u l=0.13u
+
+* Hold every plate at the common mode in power-down
+xkgp gp enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xkgn gn enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xkap amp enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xkan amn enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xkfp afp enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xkfn afn enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Main capacitors 4Cu from 2Cu units
 xcmp1 gp amp cap_cmim w=10.33u l=10.33u $ 2Cu = 160 fF unit halves kT/C against 1Cu
@@ -34,9 +43,28 @@ xcfp2 vgp outp cap_cmim w=10.33u l=10.33u
 xcfn1 vgn outn cap_cmim w=10.33u l=10.33u
 xcfn2 vgn outn cap_cmim w=10.33u l=10.33u
 
+* Load the virtual ground outside phase 2
+* With its input capacitors away the feedback factor would rise about fourfold in phase 1,
+* so 12Cu here keeps both phases' loop bandwidths close and the hold phase stable.
+xshp vgp p2b hp vss sg13_lv_nmos w=2u l=0.13u
+xshn vgn p2b hn vss sg13_lv_nmos w=2u l=0.13u
+xchp1 hp vss cap_cmim w=10.33u l=10.33u
+xchp2 hp vss cap_cmim w=10.33u l=10.33u
+xchp3 hp vss cap_cmim w=10.33u l=10.33u
+xchp4 hp vss cap_cmim w=10.33u l=10.33u
+xchp5 hp vss cap_cmim w=10.33u l=10.33u
+xchp6 hp vss cap_cmim w=10.33u l=10.33u
+xchn1 hn vss cap_cmim w=10.33u l=10.33u
+xchn2 hn vss cap_cmim w=10.33u l=10.33u
+xchn3 hn vss cap_cmim w=10.33u l=10.33u
+xchn4 hn vss cap_cmim w=10.33u l=10.33u
+xchn5 hn vss cap_cmim w=10.33u l=10.33u
+xchn6 hn vss cap_cmim w=10.33u l=10.33u
+
 * Clear the feedback capacitors in reset
-xrp vgp outp rst rstb vdd vss tgate
-xrn vgn outn rst rstb vdd vss tgate
+* Both sides sit near the common mode in reset and at VSS in power-down, so NMOS alone will do.
+xrp vgp rst outp vss sg13_lv_nmos w=2u l=0.13u
+xrn vgn rst outn vss sg13_lv_nmos w=2u l=0.13u
 
 * Amplify, P-side capacitors on the inverting input
 xota vgn vgp outp outn ibias vcmo p1 p1b p2 p2b ena enab vref vdd vss ota2 $ output common mode at 18.5 d, the threshold taps' own

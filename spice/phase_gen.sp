@@ -2,98 +2,166 @@
 .subckt phase_gen clk en rstl p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab rst rstb clkc ena enab vddg vdd vss
 
 * Buffer the enable, always on
-xenb enab en vdd vss sg13g2_inv_4 $ sharp edge on the header, divider switch and bias gates; a slow one stalls ngspice at enable
-xena ena enab vdd vss sg13g2_inv_4
+xenbn enab en vss vss sg13_lv_nmos w=1u l=0.13u
+xenbp enab en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xenan ena enab vss vss sg13_lv_nmos w=1u l=0.13u
+xenap ena enab vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* Synchronise the enable and gate the clock, always on
-xsync1 sync1 clk vdd ena vdd vss sg13g2_dfrbpq_1
-xsync2 sync clk sync1 ena vdd vss sg13g2_dfrbpq_1
-xgate gclk clk sync vdd vss sg13g2_lgcp_1
+* Switch the supply of the flash, selection and phase logic
+xhdr vddg enab vdd vdd sg13_lv_pmos w=8u l=0.13u $ minimum length; its off current is most of the power-down budget here
+xdis vddg enab vss vss sg13_lv_nmos w=1u l=0.13u $ pulls the gated supply to VSS in power-down
+xdec vddg vss cap_cmim w=25u l=25u $ 0.9 pF carries the flash clock edge
 
-* Switch the supply of everything else
-xhdr vddg enab vdd vdd sg13_lv_pmos w=40u l=0.13u $ minimum length, 10 mV drop at 1 mA of phase-driver current
-xdec vddg vss cap_cmim w=50u l=50u $ 3.7 pF carries the phase edges' charge
+* Synchronise the enable on two rising CLK edges, always on
+* The data only ever rises between resets, so each latch passes its one edge through a single device and needs no clock complement.
+xs1p m1 clk ena vdd sg13_lv_pmos w=0.3u l=0.13u
+xs1r m1 enab vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs1in m1b m1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs1ip m1b m1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xs1kn m1 m1b vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak keeper lets the first latch resolve an enable edge that meets CLK
+xs1kp m1 m1b vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xs1s s1 clk m1b vss sg13_lv_nmos w=0.3u l=0.13u
+xs1q s1 ena vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs1on q1 s1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs1op q1 s1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xs2p m2 clk q1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xs2r m2 enab vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs2in m2b m2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs2ip m2b m2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u
+xs2s syncb clk m2b vss sg13_lv_nmos w=0.3u l=0.13u
+xs2q syncb ena vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs2on sync syncb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs2op sync syncb vdd vdd sg13_lv_pmos w=0.75u l=0.13u
 
-* Count four gated edges after the synchroniser, then release the loop
-xgk gk gclk vddg vss sg13g2_buf_1
-xcnt1 cnt1 gk vddg sync vddg vss sg13g2_dfrbpq_1
-xcnt2 cnt2 gk cnt1 sync vddg vss sg13g2_dfrbpq_1
-xcnt3 cnt3 gk cnt2 sync vddg vss sg13g2_dfrbpq_1
-xcnt4 done gk cnt3 sync vddg vss sg13g2_dfrbpq_1
-xcnt5 done2 gk done sync vddg vss sg13g2_dfrbpq_1 $ releases the loop one edge after the first comparator clock
+* Gate the clock, always on
+* sync rises just after a rising CLK edge, so the first gated pulse starts late but whole.
+xgn1 gclkb sync gx vss sg13_lv_nmos w=1u l=0.13u
+xgn2 gx clk vss vss sg13_lv_nmos w=1u l=0.13u
+xgp1 gclkb sync vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgp2 gclkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* Hold the loop in reset until release, and whenever RSTL is high; always on, so reset holds in power-down
-xrun run rstl done2 vddg vss sg13g2_nor2b_1
-xrst rst sync run vdd vss sg13g2_nand2_1
-xrstb rstb rst vdd vss sg13g2_inv_1
+* Delay the gated clock for the late phases and for the non-overlap
+xcn c gclkb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcp c gclkb vddg vddg sg13_lv_pmos w=0.75u l=0.13u
+xa0n xa0 gclkb vss vss sg13_lv_nmos w=0.3u l=0.13u $ short stages: a single ramp of many ns stalls ngspice
+xa0p xa0 gclkb vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xa0c xa0 vss cap_cmim w=6u l=6u $ about 1 ns a stage
+xa1n xa1 xa0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xa1p xa1 xa0 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xa1c xa1 vss cap_cmim w=6u l=6u
+xa9n xa xa1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xa9p xa xa1 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xa9c xa vss cap_cmim w=6u l=6u
+xa2n c2b xa vss vss sg13_lv_nmos w=0.5u l=0.13u
+xa2p c2b xa vddg vddg sg13_lv_pmos w=0.75u l=0.13u
+xa3n c2 c2b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xa3p c2 c2b vddg vddg sg13_lv_pmos w=0.75u l=0.13u
+* Five more stages for the non-overlap
+xw0n yb c2b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xw0p yb c2b vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xw0c yb vss cap_cmim w=11u l=11u
+xw1n y1 yb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xw1p y1 yb vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xw1c y1 vss cap_cmim w=11u l=11u
+xw2n y2 y1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xw2p y2 y1 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xw2c y2 vss cap_cmim w=11u l=11u
+xw3n y3 y2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xw3p y3 y2 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xw3c y3 vss cap_cmim w=11u l=11u
+xw4n ys y3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xw4p ys y3 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xw4c ys vss cap_cmim w=11u l=11u
+xb2n cdb ys vss vss sg13_lv_nmos w=0.5u l=0.13u
+xb2p cdb ys vddg vddg sg13_lv_pmos w=0.75u l=0.13u
+xb3n cd cdb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xb3p cd cdb vddg vddg sg13_lv_pmos w=0.75u l=0.13u
 
-* Clock the comparators one edge before release, so the first update has a fresh decision; RSTL never holds them
-xcgate clkci gk done vddg vss sg13g2_lgcp_1
-xclkc clkc clkci vddg vss sg13g2_buf_4
+* Drive the switch lines from the always-on supply
+* The lines carry about 1 pF of switch gates; weaker drivers left them mid-rail for nanoseconds, and ngspice then stalled in the non-overlap.
+* Every NAND input comes from the gated domain and is 0 in power-down, so the PMOS lines sit at VDD and the NMOS lines at VSS.
+xd1en1 p1eb c d1e vss sg13_lv_nmos w=8u l=0.13u
+xd1en2 d1e cd vss vss sg13_lv_nmos w=8u l=0.13u
+xd1ep1 p1eb c vdd vdd sg13_lv_pmos w=6u l=0.13u
+xd1ep2 p1eb cd vdd vdd sg13_lv_pmos w=6u l=0.13u
+xd1en p1e p1eb vss vss sg13_lv_nmos w=6u l=0.13u
+xd1ep p1e p1eb vdd vdd sg13_lv_pmos w=8u l=0.13u
+xd1n1 p1b c2 d1 vss sg13_lv_nmos w=8u l=0.13u
+xd1n2 d1 cd vss vss sg13_lv_nmos w=8u l=0.13u
+xd1p1 p1b c2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xd1p2 p1b cd vdd vdd sg13_lv_pmos w=6u l=0.13u
+xd1n p1 p1b vss vss sg13_lv_nmos w=6u l=0.13u
+xd1p p1 p1b vdd vdd sg13_lv_pmos w=8u l=0.13u
+xd2en1 p2eb gclkb d2e vss sg13_lv_nmos w=8u l=0.13u
+xd2en2 d2e cdb vss vss sg13_lv_nmos w=8u l=0.13u
+xd2ep1 p2eb gclkb vdd vdd sg13_lv_pmos w=6u l=0.13u
+xd2ep2 p2eb cdb vdd vdd sg13_lv_pmos w=6u l=0.13u
+xd2en p2e p2eb vss vss sg13_lv_nmos w=6u l=0.13u
+xd2ep p2e p2eb vdd vdd sg13_lv_pmos w=8u l=0.13u
+xd2n1 p2b c2b d2 vss sg13_lv_nmos w=8u l=0.13u
+xd2n2 d2 cdb vss vss sg13_lv_nmos w=8u l=0.13u
+xd2p1 p2b c2b vdd vdd sg13_lv_pmos w=6u l=0.13u
+xd2p2 p2b cdb vdd vdd sg13_lv_pmos w=6u l=0.13u
+xd2n p2 p2b vss vss sg13_lv_nmos w=6u l=0.13u
+xd2p p2 p2b vdd vdd sg13_lv_pmos w=8u l=0.13u
 
-* Toggle the delayed injection capacitors every cycle
-xtog tog togn gk togn rstb vddg vss sg13g2_dfrbp_1
-xpa pa togn vddg vss sg13g2_inv_2
-xpab pab tog vddg vss sg13g2_inv_2
+* Toggle the delayed injection capacitors on the late edge, before phase 1 closes
+xtmn tm c2b pa vss sg13_lv_nmos w=0.3u l=0.13u
+xtmp tm c2 pa vddg sg13_lv_pmos w=0.45u l=0.13u
+xtm1n tmb tm vss vss sg13_lv_nmos w=0.3u l=0.13u
+xtm1p tmb tm vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xtsn ts c2 tmb vss sg13_lv_nmos w=0.3u l=0.13u
+xtsp ts c2b tmb vddg sg13_lv_pmos w=0.45u l=0.13u
+xtmc tm vss cap_cmim w=3u l=3u
+xtsc ts vss cap_cmim w=3u l=3u
+xtr ts syncb vss vss sg13_lv_nmos w=0.3u l=0.13u $ pa low from the synchroniser on
+xtbn pab ts vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtbp pab ts vddg vddg sg13_lv_pmos w=0.75u l=0.13u
+xtan pa pab vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtap pa pab vddg vddg sg13_lv_pmos w=0.75u l=0.13u
 
-* Make the non-overlapping pair, each side waiting for the other's delayed late phase
-xgkb gkb gclk vddg vss sg13g2_inv_1
-xr1 r1 gkb q2 vddg vss sg13g2_nor2_1
-xr2 r2 gk q1 vddg vss sg13g2_nor2_1
+* Count five toggle edges after the synchroniser
+* A chain of latches open on alternate levels of pa; each node only ever moves once, so one pass device each.
+* Each node floats for up to one clock, so a small MIM load keeps leakage at ff_hot under 0.1 V.
+xk1p k1 pab vddg vddg sg13_lv_pmos w=0.3u l=0.13u
+xk1r k1 syncb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xk1n k1b k1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xk1i k1b k1 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xk1c k1 vss cap_cmim w=3u l=3u
+xk2p k2 pab k1b vss sg13_lv_nmos w=0.3u l=0.13u
+xk2r k2 sync vddg vddg sg13_lv_pmos w=0.3u l=0.13u
+xk2n k2b k2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xk2i k2b k2 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xk2c k2 vss cap_cmim w=3u l=3u
+xk3p k3 pab k2b vddg sg13_lv_pmos w=0.3u l=0.13u
+xk3r k3 syncb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xk3n k3b k3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xk3i k3b k3 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xk3c k3 vss cap_cmim w=3u l=3u
+xk4p k4 pab k3b vss sg13_lv_nmos w=0.3u l=0.13u
+xk4r k4 sync vddg vddg sg13_lv_pmos w=0.3u l=0.13u
+xk4n k4b k4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xk4i k4b k4 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xk4c k4 vss cap_cmim w=3u l=3u
+xk5p k5 pab k4b vddg sg13_lv_pmos w=0.3u l=0.13u
+xk5r k5 syncb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xk5n done_b k5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xk5i done_b k5 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xk5c k5 vss cap_cmim w=3u l=3u
 
-* Delay each early phase by 2 ns for its late phase
-xe1d0 e10 r1 vddg vss sg13g2_dlygate4sd3_1
-xe1c0 e10 vss cap_cmim w=9u l=9u $ 120 fF loads stretch each delay cell to about 1 ns
-xe1d1 e11 e10 vddg vss sg13g2_dlygate4sd3_1
-xe1c1 e11 vss cap_cmim w=9u l=9u
-xe1b r1d e11 vddg vss sg13g2_buf_1
-xl1 l1 r1 r1d vddg vss sg13g2_or2_1 $ late phase rises with the early one, falls 2 ns after it
-xe2d0 e20 r2 vddg vss sg13g2_dlygate4sd3_1
-xe2c0 e20 vss cap_cmim w=9u l=9u
-xe2d1 e21 e20 vddg vss sg13g2_dlygate4sd3_1
-xe2c1 e21 vss cap_cmim w=9u l=9u
-xe2b r2d e21 vddg vss sg13g2_buf_1
-xl2 l2 r2 r2d vddg vss sg13g2_or2_1
+* Clock the comparators from the edge before release; RSTL never holds them
+xccp1 clkc gclkb cc vddg sg13_lv_pmos w=2u l=0.13u
+xccp2 cc k4 vddg vddg sg13_lv_pmos w=2u l=0.13u
+xccn1 clkc gclkb vss vss sg13_lv_nmos w=0.75u l=0.13u
+xccn2 clkc k4 vss vss sg13_lv_nmos w=0.75u l=0.13u
 
-* Delay each late phase for the non-overlap
-xo1d0 o10 p1 vddg vss sg13g2_dlygate4sd3_1
-xo1c0 o10 vss cap_cmim w=12.7u l=12.7u $ six delay cells with 240 fF loads for 5 ns between phases at ff_hot; four gave 4.0 ns there
-xo1d1 o11 o10 vddg vss sg13g2_dlygate4sd3_1
-xo1c1 o11 vss cap_cmim w=12.7u l=12.7u
-xo1d2 o12 o11 vddg vss sg13g2_dlygate4sd3_1
-xo1c2 o12 vss cap_cmim w=12.7u l=12.7u
-xo1d3 o13 o12 vddg vss sg13g2_dlygate4sd3_1
-xo1c3 o13 vss cap_cmim w=12.7u l=12.7u
-xo1d4 o14 o13 vddg vss sg13g2_dlygate4sd3_1
-xo1c4 o14 vss cap_cmim w=12.7u l=12.7u
-xo1d5 o15 o14 vddg vss sg13g2_dlygate4sd3_1
-xo1c5 o15 vss cap_cmim w=12.7u l=12.7u
-xo1b q1 o15 vddg vss sg13g2_buf_1
-xo2d0 o20 p2 vddg vss sg13g2_dlygate4sd3_1
-xo2c0 o20 vss cap_cmim w=12.7u l=12.7u
-xo2d1 o21 o20 vddg vss sg13g2_dlygate4sd3_1
-xo2c1 o21 vss cap_cmim w=12.7u l=12.7u
-xo2d2 o22 o21 vddg vss sg13g2_dlygate4sd3_1
-xo2c2 o22 vss cap_cmim w=12.7u l=12.7u
-xo2d3 o23 o22 vddg vss sg13g2_dlygate4sd3_1
-xo2c3 o23 vss cap_cmim w=12.7u l=12.7u
-xo2d4 o24 o23 vddg vss sg13g2_dlygate4sd3_1
-xo2c4 o24 vss cap_cmim w=12.7u l=12.7u
-xo2d5 o25 o24 vddg vss sg13g2_dlygate4sd3_1
-xo2c5 o25 vss cap_cmim w=12.7u l=12.7u
-xo2b q2 o25 vddg vss sg13g2_buf_1
-
-* Drive the switch lines
-xp1n p1n l1 vddg vss sg13g2_inv_2
-xp1 p1 p1n vddg vss sg13g2_inv_4
-xp1b p1b l1 vddg vss sg13g2_inv_4
-xp2n p2n l2 vddg vss sg13g2_inv_2
-xp2 p2 p2n vddg vss sg13g2_inv_4
-xp2b p2b l2 vddg vss sg13g2_inv_4
-xp1en p1en r1 vddg vss sg13g2_inv_2
-xp1e p1e p1en vddg vss sg13g2_inv_4
-xp1eb p1eb r1 vddg vss sg13g2_inv_4
-xp2en p2en r2 vddg vss sg13g2_inv_2
-xp2e p2e p2en vddg vss sg13g2_inv_4
-xp2eb p2eb r2 vddg vss sg13g2_inv_4
+* Hold the loop in reset until release and while RSTL is high; always on, so reset holds in power-down
+xrp1 rstb syncb r1 vdd sg13_lv_pmos w=1.5u l=0.13u
+xrp2 r1 rstl r2 vdd sg13_lv_pmos w=1.5u l=0.13u
+xrp3 r2 done_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xrn1 rstb syncb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrn2 rstb rstl vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrn3 rstb done_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xrsn rst rstb vss vss sg13_lv_nmos w=1u l=0.13u
+xrsp rst rstb vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 .ends phase_gen

@@ -146,6 +146,28 @@ test sndr-7 {the ideal loop equations give a third-order spectrum} -body {
     expr {$sqnr > 80 && $sqnr < 95}
 } -result 1
 
+test sndr-8 {a -66 dBc third harmonic of a 25 kHz tone reads in the 256-clock band} -body {
+    set record [loop_records::run 256 [expr {pow(10, -4 / 20.0)}] 2 -66]
+    set sndr [measure::sndr [dict get $record y] 2 8]
+    expr {$sndr > 64.0 && $sndr < 66.5 ? "in" : $sndr}
+} -result in
+
+test sndr-9 {the ideal loop alone reads above 80 dB with its tone in bin 2} -body {
+    set record [loop_records::run 256 [expr {pow(10, -4 / 20.0)}] 2]
+    set sndr [measure::sndr [dict get $record y] 2 8]
+    expr {$sndr > 80.0 ? "clean" : $sndr}
+} -result clean
+
+test sndr-10 {with the tone in bin 3 the same harmonic falls out of the band and reads 8 dB low} -body {
+    set record [loop_records::run 256 [expr {pow(10, -4 / 20.0)}] 3 -66]
+    set sndr [measure::sndr [dict get $record y] 3 8]
+    expr {$sndr > 72.0 && $sndr < 75.0 ? "low" : $sndr}
+} -result low
+
+test sndr-11 {a tone in bin 1 fails} -body {
+    measure::sndr [two_tones 256 1 0.5 6 0.001] 1 8
+} -returnCodes error -match glob -result {*inside band*}
+
 # Quantizer levels
 test levels-1 {thermometer sums become levels} -body {
     measure::decimate_levels {0 9 18 13.1}
@@ -203,6 +225,11 @@ test replay-7 {an input 2 mV off a DAC level wakes at the same clock} -body {
     list [measure::replay_wakeup {*}[loop_records::lists $on] 0.01 0.002 0.01] \
          [measure::replay_wakeup {*}[loop_records::lists $off] 0.01 0.002 0.01]
 } -result {11 11}
+
+test replay-8 {a record of 8 clocks fails and names its length} -body {
+    set record [loop_records::wake 8 0.3 2 {}]
+    measure::replay_wakeup {*}[loop_records::lists $record] 0.01 0.002 0.01
+} -returnCodes error -result {measure: replay needs at least 12 clocks, got 8}
 
 removeDirectory measure_scratch
 cleanupTests

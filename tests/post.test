@@ -49,24 +49,104 @@ test dc-4 {a missing table fails} -body {
     figure_dc
 } -returnCodes error -match glob -result {*no table*}
 
-proc hold_columns {droop time} {
+# Injection run: the error alternates +/-22.2 mV by cycle, capacitor A samples in even
+# cycles and B in odd ones, each holding gain times its error less a droop over the hold,
+# and every phase 2 draws capacitance times the change of error in a smooth pulse
+proc hold_columns {gain droop capacitance time} {
     set period 312.5e-9
+    set error 0.0222
     set cycle [expr {int(floor($time / $period))}]
+    set within [expr {fmod($time, $period) / $period}]
+    set sign [expr {$cycle % 2 ? -1.0 : 1.0}]
     set toggle [expr {$cycle % 2 ? 0.0 : 1.2}]
-    set within [expr {fmod($time + $period / 2.0, $period) / $period}]
-    set level [expr {0.01 - $droop * $within}]
-    return "$toggle $level $level"
+    set applied [expr {$sign * $error}]
+    foreach parity {0 1} {
+        if {$cycle % 2 == $parity} {
+            set age [expr {max(0.0, $within - 0.5)}]
+            set plate($parity) [expr {$gain * $applied - $droop * $age}]
+        } else {
+            set plate($parity) [expr {-$gain * $applied - $droop * ($within + 0.5)}]
+        }
+    }
+    set pi [expr {acos(-1)}]
+    set pulse [expr {$within > 0.55 && $within < 0.95 ? pow(sin($pi * ($within - 0.55) / 0.4), 2) : 0.0}]
+    set current [expr {$pulse * $capacitance * 2.0 * $applied / (0.2 * $period)}]
+    return "$toggle $plate(0) $plate(1) $applied $current"
 }
 
-test hold-1 {a plate that sags by 0.3 mV a cycle reads about 0.3 mV} -body {
-    write_run injection_hold {v(pa) plate_a plate_b} 24 {hold_columns 0.3e-3}
-    figure_hold
-} -match regexp -output {holds = \d+\ndroop_mv = 0\.2[0-9]{3}\n}
+set hold_names {v(pa) held_a held_b error charge_current}
 
-test hold-2 {a plate that holds reads no droop} -body {
-    write_run injection_hold {v(pa) plate_a plate_b} 24 {hold_columns 0.0}
+test hold-1 {a capacitor that stores its error exactly and keeps it reads no error and no droop} -body {
+    write_run injection_hold $hold_names 24 {hold_columns 1.0 0.0 320e-15}
     figure_hold
-} -match regexp -output {holds = \d+\ndroop_mv = 0\.0000\n}
+} -match regexp -output {holds = \d+\nerror_mv = 22\.2000\nheld_error_pct = 0\.000\ndroop_mv = 0\.0000\ndump_capacitance_ff = 320\.0[0-9]\n}
+
+test hold-2 {a capacitor that sags by 0.3 mV a cycle reads about 0.3 mV over its hold} -body {
+    write_run injection_hold $hold_names 24 {hold_columns 1.0 0.3e-3 320e-15}
+    figure_hold
+} -match regexp -output {droop_mv = 0\.2[0-9]{3}\n}
+
+test hold-3 {a capacitor storing V2 against the common mode reads a held error of hundreds of percent} -body {
+    write_run injection_hold $hold_names 24 {hold_columns 9.0 0.0 320e-15}
+    figure_hold
+} -match regexp -output {held_error_pct = 800\.000\n}
+
+test hold-4 {half the charge per phase 2 reads half the capacitance} -body {
+    write_run injection_hold $hold_names 24 {hold_columns 1.0 0.0 160e-15}
+    figure_hold
+} -match regexp -output {dump_capacitance_ff = 160\.0[0-9]\n}
+
+test hold-5 {a record with no error applied fails} -body {
+    write_run injection_hold $hold_names 24 {hold_columns 0.0 0.0 320e-15}
+    set lines [split [string trim [read [set channel [open [file join $scratch injection_hold.txt]]]]] \n]
+    close $channel
+    set rows [list [lindex $lines 0]]
+    foreach line [lrange $lines 1 end] {
+        lappend rows [lreplace $line 6 6 0.0]
+    }
+    set channel [open [file join $scratch injection_hold.txt] w]
+    puts $channel [join $rows \n]
+    close $channel
+    figure_hold
+} -returnCodes error -match glob -result {*applied error is only*}
+
+# Tester drive ramping from 12.2 mV over 40 clocks, comparator 9 switching at switch_mv
+proc ramp_columns {switch_mv neighbours time} {
+    set period 312.5e-9
+    set start [expr {3 * $period}]
+    set rise [expr {0.5e-3 / $period}]
+    set drive [expr {0.0122 + max(0.0, $time - $start) * $rise}]
+    set decided [expr {floor($time / $period) * $period - $start}]
+    set level [expr {0.0122 + max(0.0, $decided) * $rise}]
+    set d9 [expr {$time > $period && $level > $switch_mv * 1e-3 ? 1.0 : 0.0}]
+    lassign $neighbours d8 d10
+    return "$drive $d8 $d9 $d10"
+}
+
+test test_mode-1 {a switch at 25.0 mV reads within a ramp step of 2.8 mV} -body {
+    write_run test_mode {drive d8 d9 d10} 44 {ramp_columns 25.0 {1.0 0.0}}
+    figure_test_mode
+} -match regexp -output {test_threshold_mv = 2[45]\.[0-9]{3}\ntest_error_mv = 2\.[3-9][0-9]{2}\n}
+
+test test_mode-2 {a switch below the tap reads its distance, not a negative figure} -body {
+    write_run test_mode {drive d8 d9 d10} 44 {ramp_columns 18.0 {1.0 0.0}}
+    figure_test_mode
+} -match regexp -output {test_threshold_mv = 1[78]\.[0-9]{3}\ntest_error_mv = [45]\.[0-9]{3}\n}
+
+test test_mode-3 {a comparator that never switches fails} -body {
+    write_run test_mode {drive d8 d9 d10} 44 {ramp_columns 99.0 {1.0 0.0}}
+    figure_test_mode
+} -returnCodes error -match glob -result {*never decides*}
+
+test test_mode-4 {a neighbour on the wrong side fails} -body {
+    write_run test_mode {drive d8 d9 d10} 44 {ramp_columns 25.0 {1.0 1.0}}
+    figure_test_mode
+} -returnCodes error -match glob -result {*stay on their sides*}
+
+test test_mode-5 {a missing column fails} -body {
+    write_run test_mode {drive d8 d9} 44 {ramp_columns 25.0 {1.0}}
+    figure_test_mode
+} -returnCodes error -match glob -result {*no column*}
 
 removeDirectory post_scratch
 cleanupTests

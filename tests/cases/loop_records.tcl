@@ -12,15 +12,18 @@ proc ::loop_records::quantize {v2} {
     return [expr {($ones - 9) / 9.0}]
 }
 
-# Run the ideal loop equations on a sine in bin of a record of count clocks
-proc ::loop_records::run {count amplitude bin} {
+# Run the ideal loop equations on a sine in bin of a record of count clocks, with an
+# optional third harmonic hd3_dbc below the tone
+proc ::loop_records::run {count amplitude bin {hd3_dbc ""}} {
     set pi [expr {acos(-1)}]
+    set third [expr {$hd3_dbc eq "" ? 0.0 : $amplitude * pow(10, $hd3_dbc / 20.0)}]
     set v1 0.0
     set v2 0.0
     set e_before 0.0
     set record [dict create x {} y {} v1 {} v2 {}]
     for {set n 0} {$n < $count} {incr n} {
-        set x [expr {$amplitude * sin(2 * $pi * $bin * $n / $count)}]
+        set x [expr {$amplitude * sin(2 * $pi * $bin * $n / $count)
+                     + $third * sin(6 * $pi * $bin * $n / $count)}]
         set y [quantize $v2]
         set e [expr {$v2 - $y / 2.0}]
         foreach name {x y v1 v2} {

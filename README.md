@@ -34,8 +34,8 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 | divider | 36 rhigh segments, a PMOS power-down switch at the top, and a mid tap at 18.5 d |
 | comparator | PMOS-input StrongARM with two input pairs, set-reset latch and 4-bit capacitor trim |
 | flash | 18 comparators on their threshold taps and the test input switches |
-| dac_select | thermometer-to-level decoding and the DAC and Y/2 tap switches |
-| phase_gen | EN synchroniser, clock gate, reset release count, non-overlapping phases, ping-pong toggle, comparator clock and supply header (kit standard cells) |
+| dac_select | DAC and Y/2 tap switches decoded by series pairs straight from the set-reset latches' complementary outputs |
+| phase_gen | EN synchroniser, clock gate, reset release count, non-overlapping phases, ping-pong toggle, comparator clock and supply header, in hand-written transistor logic |
 | tgate | transmission gate |
 
 ## Pins
@@ -55,28 +55,30 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## Results
 
-Every figure below is a schematic figure (no layout is drawn yet) from `signoff sim signoff/palisade.toml BENCH` runs of this revision; the real-number model is not built, so there is no model figure yet. Unmet rows are listed with their reasons in `signoff/pending`.
+Every figure below is a schematic figure (no layout is drawn yet) from `signoff sim signoff/palisade.toml BENCH` runs of this revision; the real-number model is not built, so there is no model figure yet. Unmet rows are listed with their reasons in `signoff/pending`, which CI prints.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
 | SNDR at -4 dBFS, transistors | >= 72 dB | not measured | | | tran_sndr |
-| DC transfer error | <= 1 %FS | not measured | stops | stops | dc_transfer |
-| wake-up time | <= 3 us | loop overloads | stops | not measured | wakeup |
-| bias start-up | <= 1 us | 0.354 us | 0.416 us | 0.302 us | bias_startup |
-| active power | <= 300 uW | stops at 5.63 us | | | power |
-| power-down current | <= 2 uA | | | 1.965 uA | powerdown |
-| phase margin, integrator 1 | >= 55 deg | 62.0 | 63.4 | 57.8 | ota_loop |
-| phase margin, integrator 2 | >= 55 deg | 65.3 | 74.7 | 59.5 | ota_loop |
-| CMFB phase margin, integrator 1 | >= 45 deg | 62.5 | 59.7 | 63.9 | ota_loop |
-| CMFB phase margin, integrator 2 | >= 45 deg | 87.5 | 82.2 | 88.7 | ota_loop |
-| OTA DC gain, integrator 1 / 2 | (model input) | 55.0 / 54.4 dB | 56.3 / 55.8 dB | 51.7 / 51.3 dB | ota_loop |
-| output common mode settled after enable, integrator 1 / 2 | <= 1.3 us | 0.745 / 0.432 us | 0.745 / 0.589 us | 0.745 / 0.276 us | ota_start |
-| trim span | >= 30 mV | 39.3 mV | stops | 66.8 mV | trim_range |
-| trim step, bits 0 to 3 | 4.3 to 5.7 mV | 5.79, 5.56, 5.49, 4.92 mV | stops | 9.95, 7.07, 8.26, 8.39 mV | trim_range |
-| held injection droop | <= 0.5 mV | 0.0007 mV | stops | 0.0013 mV | injection_hold |
-| threshold through the pins in trim mode | <= 11.1 mV | not finished in 20 min | | | test_mode |
+| DC transfer error | <= 1 %FS | not measured | not measured | not measured | dc_transfer |
+| wake-up time | <= 3 us | not measured | not measured | not measured | wakeup |
+| bias start-up | <= 1 us | 0.317 us | 0.411 us | 0.274 us | bias_startup |
+| power-down current | <= 2 uA | | | 0.624 uA | powerdown |
+| pin current in power-down, worst pin | <= 10 nA | 1.05 nA | 0.005 nA | 100.1 nA | powerdown |
+| phase margin, integrator 1 | >= 55 deg | 86.8 | 102.4 | 72.6 | ota_loop |
+| phase margin, integrator 2 | >= 55 deg | 63.8 | 74.2 | 58.8 | ota_loop |
+| CMFB phase margin, integrator 1 | >= 45 deg | 55.1 | 52.8 | 57.5 | ota_loop |
+| CMFB phase margin, integrator 2 | >= 45 deg | 70.6 | 67.5 | 72.9 | ota_loop |
+| phase-2 unity-gain frequency, integrator 1 / 2 | (settling) | 33.2 / 20.5 MHz | 21.9 / 14.8 MHz | 46.8 / 26.2 MHz | ota_loop |
+| OTA DC gain, integrator 1 / 2 | (model input) | 55.0 / 54.6 dB | 56.6 / 56.1 dB | 52.9 / 52.5 dB | ota_loop |
+| full-scale step left at phase end, integrator 1 / 2 | <= 0.1 % | 0.012 / 0.0006 % | 0.018 / 0.023 % | 0.005 / 0.023 % | integrator_settle |
+| output common mode settled after enable, integrator 1 / 2 | <= 1.3 us | 1.06 / 2.93 us | 1.21 / 1.06 us | 0.74 / 3.09 us | ota_start |
+| phase non-overlap | >= 5 ns | 10.2 ns | 18.9 ns | 6.3 ns | phase_gen |
+| loop release after EN | >= 1.3 us | 1.72 us | 1.73 us | 1.57 us | phase_gen |
+| held injection error / droop | <= 25 % / 0.5 mV | 0.9 % / 0.000 mV | 9.7 % / 0.003 mV | 1.2 % / 0.036 mV | injection_hold |
+| trim span and step | >= 30 mV, 4.3 to 5.7 mV | stops | | | trim_range |
 
-"stops" means that ngspice ends the run with "timestep too small" before a figure is printed; "loop overloads" means that the run completes but V2 swings to 0.94 of full scale, so the integrator updates never settle onto the loop equations. The power-down current is split as bias 0.28 uA, integrator 1 0.64 uA, integrator 2 0.66 uA, injection 0.01 uA, phase logic behind its header 0.37 uA and divider below 0.01 uA.
+"not measured" means that no run of the whole modulator with this revision's blocks has reached its figure: ngspice stops with "timestep too small" during conversion (at 5.79 us in the tt timing run). "stops" means that ngspice ends the bench before a figure is printed. The power-down current at ff_hot is split as logic 0.483 uA, integrator 1 0.052 uA, integrator 2 0.041 uA, injection 0.047 uA and bias 0.002 uA. The delayed injection capacitors draw 263 to 358 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
 
 The leakage figures behind the power-down design are in doc/leakage.md, the design review's findings and their coverage in doc/design_review.rst, and the failures met while designing in doc/design_notes.md.
 
@@ -100,12 +102,12 @@ make test
 
 ## CPU
 
-The whole modulator has about 1570 MOS (flash 532, phase_gen 517, dac_select 292, injection 104, the two integrators with their OTAs 112, bias and divider switch the rest). A 32-clock wake-up run at tt took about 16 minutes of one core while seven other runs shared the machine, about 30 s a clock, and an earlier timing of a single run gave 12 s a clock at reltol 1e-3. CI on 8 cores runs every bench at once, so the transistor spectrum (273 clocks) and the DC transfer runs (139 clocks each) are capped at 40 and 30 minutes and cannot finish there; they are listed in `signoff/pending`. The block benches finish within a few minutes each.
+`make cpu` runs the whole modulator from EN to release and then 10 converting clocks at tt, and prints the MOS count, timepoints a clock, iterations a timepoint and seconds a clock of the converting clocks. The modulator has 976 MOS (flash 502, dac_select 144, phase_gen 121, injection 76, the two integrators with their OTAs 118, bias 14, divider 1). In this revision's run the start ran at 290 timepoints a clock, 4.0 iterations a timepoint and 7.9 s a clock with other simulations sharing the machine, but ngspice stopped with "timestep too small" at 5.79 us, 0.1 clock before the end, so `make cpu` prints no converting figure and fails. Up to the stop the converting clocks took about 24 s each at 8.8 iterations a timepoint.
 
 | run | clocks | seconds a clock | wall time on 8 cores |
 |---|---|---|---|
-| wakeup, tt | 32 | about 30 (shared) | about 16 min |
-| dc_transfer, one input | 139 | about 30 (shared) | capped at 30 min |
-| tran_sndr, tt | 273 | about 30 (shared) | capped at 40 min |
-| power, tt | 18 | about 60 (1 ns steps) | stops at 5.63 us after 18 min |
-| test_mode, tt | 50 | over 24 | not finished in 20 min |
+| make cpu, start to release, tt | 8.6 | 7.9 | 68 s |
+| make cpu, converting, tt | 10 | about 24 (stops at 5.79 us) | |
+| CI, whole `.ci/run` | | | see the CI log's "sign-off wall time" line |
+
+Each whole-modulator bench sets its minutes (tran_sndr 40, dc_transfer 30, the others 20), which bounds CI's wall time while the whole-modulator runs stop early.

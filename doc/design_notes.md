@@ -20,7 +20,19 @@ In the first whole-modulator wake-up run, the integrators were released on the s
 
 ### The loop overloads at tt
 
-With the release fixed, the tt wake-up run still lets V2 reach 0.94 of full scale against 0.49 in the behavioural run. Replaying the loop equations on the run shows the first integrator's updates within 1% but the flash reading V2 well short of its settled value: the second OTA's phase-2 loop bandwidth is 3.9 to 6.6 MHz (ota_loop), so V2 is still settling when the flash latches at the start of phase 1. Not fixed yet: the second OTA needs about twice its phase-2 bandwidth; the rows that depend on the converting loop are listed in signoff/pending.
+With the release fixed, the tt wake-up run still lets V2 reach 0.94 of full scale against 0.49 in the behavioural run. Replaying the loop equations on the run shows the first integrator's updates within 1% but the flash reading V2 well short of its settled value: the second OTA's phase-2 loop bandwidth was 3.9 to 6.6 MHz (ota_loop), so V2 was still settling when the flash latched at the start of phase 1. Both OTAs now spend their power budget on bandwidth (smaller Miller capacitors, a 0.5 um input pair), and each integrator settles a full-scale step to well under 0.1% within its phase at every corner (integrator_settle).
+
+### Hold phase of the second integrator unstable
+
+With its input capacitors away in phase 1, the second integrator's feedback factor was about four times its phase-2 value, so a fast phase 2 made phase 1 unstable. A 12Cu capacitor switched onto the virtual ground outside phase 2 brings the two phases' loop bandwidths close together.
+
+### Shared top plate dragged below VSS
+
+Moving the feedforward bottom plate during the non-overlap (a switch gated by p1b) dragged the floating main bottom plate below VSS through the shared top plate, so its switches leaked at ff_hot and the gain was off by 20%. Both bottom plates now stay floating until phase 2.
+
+### Delayed injection capacitor store and dump
+
+The injection_hold bench first measured only the drift of a held plate, so a capacitor storing the wrong level would have passed. It now alternates the error's sign every cycle and prints the held voltage against the applied error and the charge drawn from the virtual ground in each phase 2. Its first version moved V2 2 ns before the falling clock edge, while the sampling switches were still closed, which read as a 1200% error; V2 now moves 20 ns after the edge, as the second OTA's output does. The remaining held error (1 to 8%) is the tap plate's move onto the common mode shared with the floating plate's parasitic capacitance, which the charge delivered at the dump already contains.
 
 ## Comparator and flash
 
@@ -50,6 +62,14 @@ A capacitive trim on the StrongARM's internal nodes shifts the threshold by a fr
 
 With the integrators in reset (feedback capacitor shorted), both OTAs of the first cut went to VDD within 0.5 us of enable and stayed there: the CMFB acted through the first stage, and once the PMOS input pair was cut off nothing pulled the outputs down. The OTA now defines its first-stage common mode with a resistor midpoint, applies the CMFB to the output current sources, and has small pull-downs driven from the CMFB sense node. The common-mode loop of the first cut also had -30 degrees of margin in the hold phase; the refresh capacitors are now both at vcm in phase 1.
 
+### Power-down leakage through the bias sinks
+
+At ff_hot long-channel NMOS leak about 15 nA/um (4 nA/um at L = 0.13 um), while long-channel PMOS leak 0.2 to 0.7 nA/um. Most of the first cut's 0.64 uA per integrator was the bias output sinks leaking into the OTAs' pull-ups, and the bias core leaking through vbp. A PMOS header with every core node held at VSS, and a switched foot under the sinks, brought bias and both integrators to 0.086 uA (ota_start at ff_hot).
+
+### CMFB refresh overlap
+
+Gating the refresh capacitors' vcm switches on p2b made them overlap the p2 switches and pulled the sense node toward vcm. Keepers now define those plates in power-down, and the refresh timing is back to non-overlapping p1 and p2.
+
 ### Bias current five times too high, then a stalled start
 
 The first constant-gm core ran in strong inversion at W/L = 1; it now runs near weak inversion with a 31 kohm rppd. In the whole modulator the bias then stopped ngspice with "timestep too small" at its gate line. The causes found were a start-up pull-up of 0.15 um / 20 um, the rppd body tied to VSS while the branch foot floats in power-down, a slow enable edge from a minimum inverter driving 140 um of switch gates, and the rppd delay lines of the phase generator (below). The pull-up is now 0.5 um / 10 um, the rppd body is the branch foot, and the enable buffers are inv_4.
@@ -59,6 +79,30 @@ The first constant-gm core ran in strong inversion at W/L = 1; it now runs near 
 ### RC delay lines stalled the whole-modulator transient
 
 The phase generator first made its 2 ns and 5 ns delays with rppd resistors into MIM capacitors. ngspice then stopped with "timestep too small" a few nanoseconds after clock edges, always reporting the bias gate line, which hid the cause. Replacing the delays with kit delay cells loaded by MIM capacitors removed the failure; starting the transient with `uic` caused the same failure and is no longer used.
+
+### Starved delay ramps stalled the whole-modulator transient
+
+The hand-written phase generator first made its early lead and its non-overlap with starved inverters (0.2 um / 2 um NMOS) ramping a MIM capacitor over 10 to 20 ns. With the integrators on the phase lines, ngspice stopped with "timestep too small" in the non-overlap after the first gated edges, reporting the bias (vddc or vbn), at every maximum step from 2 to 5 ns, and a 1 ns step only moved the stop to later clocks. Swapping the analog blocks for the first cut's kept the stop; swapping the phase generator for the first cut's removed it; and making the two ramps fast removed it with 3.7 iterations a timepoint instead of 15. The delays are now weak but not starved inverters (0.3 um / 0.5 um) into MIM loads, one stage for the early lead and two for the non-overlap, with four times stronger line drivers. The same symptom, reported at the bias, came from rppd delay lines in the first cut (below).
+
+### Counter leakage at ff_hot
+
+The first counter released the loop two clocks early at ff_hot: a 1 fF latch node that floats for a clock leaked 0.7 V through its off PMOS pass device (8 nA/um at 105 C). A 3 x 3 um MIM load on each floating node (13 fF) keeps the droop under 0.1 V.
+
+### Leakage against channel length at ff_hot
+
+NMOS leakage rises with length (3.7 nA/um at L = 0.13 um, 25 nA/um at 0.5 um) while PMOS leakage falls (8.2 to 0.7 nA/um). Switches whose source sits at 0.2 V or more with the gate at 0 leak only picoamperes. The phase generator's power-down current is mostly the 8 um header and the PMOS of the NMOS-line drivers.
+
+### Comparator offsets at the end taps
+
+A 3 um / 0.13 um PMOS tail decided within 0.5 ns of its own edge, and comparators 0 and 17 sat +65 to +70 and -48 to -60 mV from their taps with no mismatch, which read as outliers of the sigma row. The gates take the tail edge's kick through unequal source impedances (the tap string holds the kick charge for 3 to 4 ns), and the threshold also depends on the previous decision. A 0.3 um / 2 um tail brought the end comparators within 7 mV but decided in 20 ns. Not fixed yet; listed in signoff/pending.
+
+### Trim step follows the input pair
+
+A capacitor on a StrongARM branch node shifts the threshold by (dC/C)(I/gm). Eight sizings (tail strength, 2 to 8 um inputs, MIM or MOS units) all left the largest step 2.1 to 2.6 times the smallest over corners and the taps of comparators 0, 9 and 17, against the 1.33 that the 4.3 to 5.7 mV window allows. Not fixed yet; listed in signoff/pending.
+
+### Comparator tail stall with a sharp clock
+
+With clkb driven straight from a source (0.1 to 0.2 ns edges), ngspice stops at the comparator's tail node when the branch nodes have charged to within a few mV of the tail before the latch regenerates, so the input pair carries almost no current during the fastest part of regeneration. Inside the flash, clocked through its own inverter, 18 comparators ran 20 clocks at every corner without a stop. The trim_range bench still drives clkb straight and stops; listed in signoff/pending.
 
 ### Whole modulator too slow to simulate
 
