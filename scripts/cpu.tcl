@@ -1,4 +1,5 @@
 # Simulator cost of the whole modulator
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval ::cpu {}
 
 # Read the subcircuits of a SPICE text: name -> list of instance lines, continuations joined
@@ -112,26 +113,16 @@ proc ::cpu::per_clock {reports clocks} {
         seconds_per_clock [expr {[dict get $result seconds] / $clocks}]]
 }
 
-proc ::cpu::read_file {path} {
-    if {![file readable $path]} {
-        error "cpu: can't read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Run the timing deck at tt and print the table
 proc ::cpu::main {root} {
-    set cells [subcircuits [join [lmap path [glob [file join $root spice *.sp]] {read_file $path}] \n]]
+    set cells [subcircuits [join [lmap path [glob [file join $root spice *.sp]] {measure::read_text $path netlist}] \n]]
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     if {[file readable $kit]} {
-        set cells [dict merge [subcircuits [read_file $kit]] $cells]
+        set cells [dict merge [subcircuits [measure::read_text $kit netlist]] $cells]
     }
     puts "running the 10-clock timing deck at tt"
     exec signoff sim benches/cpu.toml cpu --corner tt >@ stdout 2>@ stderr
-    set log [read_file [file join $root build signoff cpu.sim.cpu spec cpu tt run.log]]
+    set log [measure::read_text [file join $root build signoff cpu.sim.cpu spec cpu tt run.log] log]
     set cost [per_clock [rusage_reports $log] 10]
     puts [format "mos = %d" [mos_count $cells palisade]]
     foreach block {phase_gen flash dac_select injection integrator1 integrator2 bias divider} {

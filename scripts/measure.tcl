@@ -3,18 +3,24 @@ package require Tcl 8.6
 package require math::fourier
 
 namespace eval ::measure {
-    namespace export read_table column sample_at crossing window_mean worst \
+    namespace export read_text read_table column sample_at crossing window_mean worst \
         sndr decimate_levels replay_wakeup
 }
 
-# Read an ngspice wrdata file written with wr_singlescale and wr_vecnames
-proc ::measure::read_table {path} {
+# Read a whole text file, naming what was expected when it is missing
+proc ::measure::read_text {path what} {
     if {![file readable $path]} {
-        error "measure: no table at $path"
+        error "measure: no $what at $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Read an ngspice wrdata file written with wr_singlescale and wr_vecnames
+proc ::measure::read_table {path} {
+    set text [read_text $path table]
 
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 2} {
