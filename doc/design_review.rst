@@ -172,4 +172,4 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
      - ``injection_hold`` could not see a wrong stored charge, and the decode made before it broke.
      - major
      - The bench alternates the error's sign every cycle and prints each capacitor's held value against the applied error and the charge drawn in each phase 2; the park switch now opens when the toggle moves and closes with phase 2, a full non-overlap after the sampling switch opens.
-     - Rows ``injection_store`` (held error 0.9 to 9.7%, at most 25%; a capacitor storing V2 against the common mode reads about 800%) and ``injection_droop`` (0.036 mV worst, at ff_hot); tcltest cases ``hold-1`` to ``hold-5``.
+     - Rows ``injection_store`` (held error 1.0 to 9.6%, at most 25%; a capacitor storing V2 against the common mode reads about 800%) and ``injection_droop`` (0.026 mV worst, at ff_hot); tcltest cases ``hold-1`` to ``hold-5``.

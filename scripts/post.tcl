@@ -92,7 +92,9 @@ proc figure_wakeup {} {
 # Delayed injection capacitors: the value each one stores against the error applied, its
 # change while it holds, and the charge drawn from the virtual ground in each phase 2. A
 # capacitor samples in phase 1 (toggle high for A, low for B), holds until the next falling
-# edge and is dumped in the phase 2 after it, together with the direct capacitor.
+# edge and is dumped in the phase 2 after it, together with the direct capacitor. The held
+# value is read 60 ns after the falling edge, once phase 2 has parked the tap plate at every
+# corner (the non-overlap reaches 19 ns at ss_cold), so the park's own step is not droop.
 proc figure_hold {} {
     set table [load_run injection_hold]
     set times [measure::column $table time]
@@ -114,7 +116,7 @@ proc figure_hold {} {
     set charges {}
     foreach start [lrange $falls 0 end-1] stop [lrange $falls 1 end] level [lrange $toggle 0 end-1] error [lrange $applied 0 end-1] {
         set holder [expr {$level > $high / 2.0 ? "a" : "b"}]
-        lassign [measure::sample_at $times [dict get $plates $holder] [list [expr {$start + 20e-9}] [expr {$stop - 3e-9}]]] before after
+        lassign [measure::sample_at $times [dict get $plates $holder] [list [expr {$start + 60e-9}] [expr {$stop - 3e-9}]]] before after
         if {abs($error) < 1e-3} {
             error "post: the applied error is only [format %.3g $error] V"
         }

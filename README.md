@@ -75,10 +75,10 @@ Every figure below is a schematic figure (no layout is drawn yet) from `signoff 
 | output common mode settled after enable, integrator 1 / 2 | <= 1.3 us | 1.06 / 2.93 us | 1.21 / 1.06 us | 0.74 / 3.09 us | ota_start |
 | phase non-overlap | >= 5 ns | 10.2 ns | 18.9 ns | 6.3 ns | phase_gen |
 | loop release after EN | >= 1.3 us | 1.72 us | 1.73 us | 1.57 us | phase_gen |
-| held injection error / droop | <= 25 % / 0.5 mV | 0.9 % / 0.000 mV | 9.7 % / 0.003 mV | 1.2 % / 0.036 mV | injection_hold |
+| held injection error / droop | <= 25 % / 0.5 mV | 4.2 % / 0.0001 mV | 9.6 % / 0.0000 mV | 1.0 % / 0.026 mV | injection_hold |
 | trim span and step | >= 30 mV, 4.3 to 5.7 mV | stops | | | trim_range |
 
-"not measured" means that no run of the whole modulator with this revision's blocks has reached its figure: ngspice stops with "timestep too small" during conversion (at 5.79 us in the tt timing run). "stops" means that ngspice ends the bench before a figure is printed. The power-down current at ff_hot is split as logic 0.483 uA, integrator 1 0.052 uA, integrator 2 0.041 uA, injection 0.047 uA and bias 0.002 uA. The delayed injection capacitors draw 263 to 358 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
+"not measured" means that no run of the whole modulator with this revision's blocks has reached its figure: ngspice stops with "timestep too small" during conversion (at 5.79 us in the tt timing run). "stops" means that ngspice ends the bench before a figure is printed. The power-down current at ff_hot is split as logic 0.483 uA, integrator 1 0.052 uA, integrator 2 0.041 uA, injection 0.047 uA and bias 0.002 uA. The delayed injection capacitors draw 280 to 369 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
 
 The leakage figures behind the power-down design are in doc/leakage.md, the design review's findings and their coverage in doc/design_review.rst, and the failures met while designing in doc/design_notes.md.
 

@@ -32,7 +32,7 @@ Moving the feedforward bottom plate during the non-overlap (a switch gated by p1
 
 ### Delayed injection capacitor store and dump
 
-The injection_hold bench first measured only the drift of a held plate, so a capacitor storing the wrong level would have passed. It now alternates the error's sign every cycle and prints the held voltage against the applied error and the charge drawn from the virtual ground in each phase 2. Its first version moved V2 2 ns before the falling clock edge, while the sampling switches were still closed, which read as a 1200% error; V2 now moves 20 ns after the edge, as the second OTA's output does. The remaining held error (1 to 8%) is the tap plate's move onto the common mode shared with the floating plate's parasitic capacitance, which the charge delivered at the dump already contains.
+The injection_hold bench first measured only the drift of a held plate, so a capacitor storing the wrong level would have passed. It now alternates the error's sign every cycle and prints the held voltage against the applied error and the charge drawn from the virtual ground in each phase 2. Its first version moved V2 2 ns before the falling clock edge, while the sampling switches were still closed, which read as a 1200% error; V2 now moves 20 ns after the edge, as the second OTA's output does. The held value is read 60 ns after the falling edge: read at 20 ns it came before the park at ss_cold, where the non-overlap is 19 ns, and the park's step of 4.8 mV read as droop in CI. The remaining held error (1 to 10%) is the tap plate's move onto the common mode shared with the floating plate's parasitic capacitance, which the charge delivered at the dump already contains.
 
 ## Comparator and flash
 
