@@ -108,6 +108,6 @@ make test
 |---|---|---|---|
 | make cpu, start to release, tt | 8.6 | 7.9 | 68 s |
 | make cpu, converting, tt | 10 | about 24 (stops at 5.79 us) | |
-| CI, whole `.ci/run` | | | see the CI log's "sign-off wall time" line |
+| CI, `signoff run` of signoff/palisade.toml on a clean clone | | | 1485 s (SIGNOFF OPEN), with the whole-modulator runs stopping early |
 
 Each whole-modulator bench sets its minutes (tran_sndr 40, dc_transfer 30, the others 20), which bounds CI's wall time while the whole-modulator runs stop early.
