@@ -120,10 +120,14 @@ proc ::cpu::main {root} {
     if {[file readable $kit]} {
         set cells [dict merge [subcircuits [measure::read_text $kit netlist]] $cells]
     }
-    puts "running the 10-clock timing deck at tt"
+    puts "running the timing deck at tt"
+    cd $root
     exec signoff sim benches/cpu.toml cpu --corner tt >@ stdout 2>@ stderr
     set log [measure::read_text [file join $root build signoff cpu.sim.cpu spec cpu tt run.log] log]
-    set cost [per_clock [rusage_reports $log] 10]
+    if {![regexp {cpu_clocks = (\d+)} $log -> clocks]} {
+        error "cpu: the timing deck printed no clock count"
+    }
+    set cost [per_clock [rusage_reports $log] $clocks]
     puts [format "mos = %d" [mos_count $cells palisade]]
     foreach block {phase_gen flash dac_select injection integrator1 integrator2 bias divider} {
         puts [format "mos_%s = %d" $block [mos_count $cells $block]]
