@@ -42,7 +42,8 @@ meas tran idiv avg i(vdiv) from=$&t0 to=$&t1
 meas tran ikeep avg i(vkeep) from=$&t0 to=$&t1
 let vdd_level = vddc
 let pvdd = -vdd_level*(isup+ibias+iint1+iint2+iinj+iphase)
-let pref = -vrefc*(idiv+ikeep)
+* The reference probes sit in series from the source toward the circuit, so their current reads positive
+let pref = vrefc*(idiv+ikeep)
 let active_uw = 1e6*(pvdd+pref)
 echo "active_uw = $&active_uw"
 let bias_uw = -1e6*vdd_level*ibias
@@ -55,9 +56,9 @@ let injection_uw = -1e6*vdd_level*iinj
 echo "injection_uw = $&injection_uw"
 let logic_uw = -1e6*vdd_level*iphase
 echo "logic_uw = $&logic_uw"
-let divider_uw = -1e6*vrefc*idiv
+let divider_uw = 1e6*vrefc*idiv
 echo "divider_uw = $&divider_uw"
-let keeper_uw = -1e6*vrefc*ikeep
+let keeper_uw = 1e6*vrefc*ikeep
 echo "keeper_uw = $&keeper_uw"
 let pins_uw = -1e6*vdd_level*isup
 echo "pins_uw = $&pins_uw"

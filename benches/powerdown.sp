@@ -49,7 +49,9 @@ meas tran iinp avg i(vinp) from=$&t0 to=$&t1
 meas tran iinn avg i(vinn) from=$&t0 to=$&t1
 meas tran iatp avg i(vatp) from=$&t0 to=$&t1
 meas tran iatn avg i(vatn) from=$&t0 to=$&t1
-let i_off_ua = -1e6*(isup+ibias+iint1+iint2+iinj+iphase+idiv+ikeep)
+* The reference probes sit in series from the source toward the circuit, so a current
+* drawn through them reads positive, against the supplies' negative.
+let i_off_ua = -1e6*(isup+ibias+iint1+iint2+iinj+iphase) + 1e6*(idiv+ikeep)
 echo "i_off_ua = $&i_off_ua"
 let i_bias_ua = -1e6*ibias
 echo "i_bias_ua = $&i_bias_ua"
@@ -61,9 +63,9 @@ let i_injection_ua = -1e6*iinj
 echo "i_injection_ua = $&i_injection_ua"
 let i_logic_ua = -1e6*iphase
 echo "i_logic_ua = $&i_logic_ua"
-let i_divider_ua = -1e6*idiv
+let i_divider_ua = 1e6*idiv
 echo "i_divider_ua = $&i_divider_ua"
-let i_keeper_ua = -1e6*ikeep
+let i_keeper_ua = 1e6*ikeep
 echo "i_keeper_ua = $&i_keeper_ua"
 let i_pins_ua = -1e6*isup
 echo "i_pins_ua = $&i_pins_ua"

@@ -122,7 +122,7 @@ foreach {run enable words} $runs {
         if {$signal in {p2 p2e}} {
             lappend lines \
                 "meas tran tf1 when v(${signal}_$run)=\$&vh fall=1 td=\$&te" \
-                "let tb = tf1 + 1p"
+                "let tb = tf1 + 2n"
         } else {
             lappend lines "let tb = te"
         }

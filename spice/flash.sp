@@ -18,9 +18,9 @@ xvp1 inp tsb v2p vss sg13_lv_nmos w=2u l=0.3u $ low resistance into the 18 compa
 xvp2 inp ts v2p vdda sg13_lv_pmos w=4u l=0.3u
 xvn1 inn tsb v2n vss sg13_lv_nmos w=2u l=0.3u
 xvn2 inn ts v2n vdda sg13_lv_pmos w=4u l=0.3u
-xap1 inp ts atp vss sg13_lv_nmos w=2u l=0.3u
+xap1 inp ts atp vss sg13_lv_nmos w=2u l=0.13u $ short, since in power-down it holds the test pin against V2 at VSS
 xap2 inp tsb atp vdda sg13_lv_pmos w=4u l=0.3u
-xan1 inn ts atn vss sg13_lv_nmos w=2u l=0.3u
+xan1 inn ts atn vss sg13_lv_nmos w=2u l=0.13u
 xan2 inn tsb atn vdda sg13_lv_pmos w=4u l=0.3u
 
 * Drive the comparator clock for all 18 tails and resets

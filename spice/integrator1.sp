@@ -5,8 +5,12 @@
 * Sample the input, signal side
 xsip inp ap p1 p1b vdd vss tgate $ settles 10Cu through the source in phase 1
 xsin inn an p1 p1b vdd vss tgate
-xsdp ap dacp p2 p2b vdd vss tgate $ DAC level onto the bottom plate in phase 2
-xsdn an dacn p2 p2b vdd vss tgate
+* In power-down these hold the pin's level against the collapsed DAC line, so their NMOS
+* is short. At ff_hot it leaks a sixth of what a 0.3 um device leaks.
+xsdpn ap p2 dacp vss sg13_lv_nmos w=4u l=0.13u $ DAC level onto the bottom plate in phase 2
+xsdpp ap p2b dacp vdd sg13_lv_pmos w=8u l=0.3u
+xsdnn an p2 dacn vss sg13_lv_nmos w=4u l=0.13u
+xsdnp an p2b dacn vdd sg13_lv_pmos w=8u l=0.3u
 
 * Switch the top plates, opened first
 * They stay near the common mode, where a single NMOS settles at ss_cold.
@@ -15,11 +19,12 @@ xsgn gn p1e vcm vss sg13_lv_nmos w=4u l=0.13u
 xsvp gp p2e vgp vss sg13_lv_nmos w=4u l=0.13u $ charge transfer into the virtual ground
 xsvn gn p2e vgn vss sg13_lv_nmos w=4u l=0.13u
 
-* Hold both plates at the common mode in power-down
+* Hold the top plates at the common mode and the bottom plates at the pins in power-down
+* The input switches then hold no voltage, and the pins see only the DAC switches' leakage.
 xkgp gp enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
 xkgn gn enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
-xkap ap enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
-xkan an enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xkap ap enab inp vss sg13_lv_nmos w=0.3u l=0.13u
+xkan an enab inn vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Input capacitors 10Cu, bottom plate on the signal side
 xcsp1 gp ap cap_cmim w=7.3u l=7.3u $ Cu = 80 fF, input gain 10Cu/20Cu = 1/2

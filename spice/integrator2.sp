@@ -9,8 +9,8 @@ xsdp amp dacp p2 p2b vdd vss tgate $ DAC2 level, shared with DAC1
 xsdn amn dacn p2 p2b vdd vss tgate
 xsfp xp afp p1 p1b vdd vss tgate $ input feedforward X/2
 xsfn xn afn p1 p1b vdd vss tgate
-xszp afp p2 vcm vss sg13_lv_nmos w=2u l=0.13u $ zero level L(18, 18) in phase 2, near the common mode
-xszn afn p2 vcm vss sg13_lv_nmos w=2u l=0.13u
+xszp afp p2 vcm vss sg13_lv_nmos w=1u l=0.13u $ zero level L(18, 18) in phase 2, near the common mode
+xszn afn p2 vcm vss sg13_lv_nmos w=1u l=0.13u $ narrow, as it leaks from the reference in power-down
 
 * Switch the shared top plates, opened first
 * They stay near the common mode, where a single NMOS settles at ss_cold.
@@ -19,13 +19,15 @@ xsgn gn p1e vcm vss sg13_lv_nmos w=4u l=0.13u
 xsvp gp p2e vgp vss sg13_lv_nmos w=4u l=0.13u
 xsvn gn p2e vgn vss sg13_lv_nmos w=4u l=0.13u
 
-* Hold every plate at the common mode in power-down
+* Hold the plates at the common mode in power-down, the feedforward ones at the reference
+* A feedforward plate at the collapsed common mode put the pin's 0.4 V across the off input
+* switch. At the reference that switch is reverse-biased, and only the narrow zero switch leaks.
 xkgp gp enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
 xkgn gn enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
 xkap amp enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
 xkan amn enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
-xkfp afp enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
-xkfn afn enab vcm vss sg13_lv_nmos w=0.3u l=0.13u
+xkfp afp enab vref vss sg13_lv_nmos w=0.3u l=0.13u
+xkfn afn enab vref vss sg13_lv_nmos w=0.3u l=0.13u
 
 * Main capacitors 4Cu from 2Cu units
 xcmp1 gp amp cap_cmim w=10.33u l=10.33u $ 2Cu = 160 fF unit halves kT/C against 1Cu

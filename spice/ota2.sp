@@ -22,8 +22,8 @@ xr2 n1n mid vss rhigh w=0.5u l=600u
 * output stage
 xm6 outn n1p vss vss sg13_lv_nmos w=16u l=1u ng=2
 xm8 outp n1n vss vss sg13_lv_nmos w=16u l=1u ng=2
-xm7 outn cmp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ ten error diodes match the output device at a balanced error pair
-xm9 outp cmp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xm7 outn cmp vdd vdd sg13_lv_pmos w=10.5u l=0.5u ng=2 $ matches the output device at a balanced error pair, corners included
+xm9 outp cmp vdd vdd sg13_lv_pmos w=10.5u l=0.5u ng=2
 
 * anti-latch pull-down
 * The sense node follows the outputs, so these turn on when the outputs rise towards
@@ -35,8 +35,8 @@ xml2 outp cmc vss vss sg13_lv_nmos w=0.15u l=4u
 xmet etail ibias vdd vdd sg13_lv_pmos w=4u l=1u $ equal to the bias current
 xmea vss vcm etail etail sg13_lv_pmos w=4u l=1u
 xmeb cmd cmc etail etail sg13_lv_pmos w=4u l=1u
-xmd cmd cmd vss vss sg13_lv_nmos w=1u l=2u
-xmn cmp cmd vss vss sg13_lv_nmos w=1u l=2u $ narrow, it sees the supply in power-down
+xmd cmd cmd vss vss sg13_lv_nmos w=1u l=6u $ long, so the mirror ratio holds while cmp follows the supply
+xmn cmp cmd vss vss sg13_lv_nmos w=1u l=6u $ narrow, it sees the supply in power-down
 xmp cmp cmp vdd vdd sg13_lv_pmos w=1u l=0.5u
 
 * Miller compensation
@@ -50,13 +50,14 @@ xcsp cmc outp cap_cmim w=8.2u l=8.2u $ 100 fF, kept small because both load the 
 xcsn cmc outn cap_cmim w=8.2u l=8.2u
 
 * refresh capacitors, emptied at vcm in phase 1 and put across the sense pair in phase 2
-xcrp bot tp cap_cmim w=11.55u l=11.55u $ 200 fF, removes two thirds of a sense error every cycle
-xcrn bot tn cap_cmim w=11.55u l=11.55u
+xcrp bot tp cap_cmim w=14.15u l=14.15u $ 300 fF, removes three quarters of a sense error every cycle
+xcrn bot tn cap_cmim w=14.15u l=14.15u
 xsop outp p2 tp vss sg13_lv_nmos w=0.5u l=0.13u
 xsopb outp p2b tp vdd sg13_lv_pmos w=1u l=0.13u $ outputs swing above the NMOS reach at ss_cold
 xson outn p2 tn vss sg13_lv_nmos w=0.5u l=0.13u
 xsonb outn p2b tn vdd sg13_lv_pmos w=1u l=0.13u
 xsbc bot p2 cmc vss sg13_lv_nmos w=0.15u l=0.13u $ minimum size, its charge lands on the sense node
+xsbd cmc p2b cmc vss sg13_lv_nmos w=0.15u l=0.13u $ dummy, takes the switch's charge back off the sense node
 xsep tp p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xsen tn p1 vcm vss sg13_lv_nmos w=0.5u l=0.13u
 xsbv bot p1 vcm vss sg13_lv_nmos w=0.15u l=0.13u

@@ -43,35 +43,19 @@ xgp2 gclkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 * Delay the gated clock for the late phases and for the non-overlap
 xcn c gclkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcp c gclkb vddg vddg sg13_lv_pmos w=0.75u l=0.13u
-xa0n xa0 gclkb vss vss sg13_lv_nmos w=0.3u l=0.13u $ short stages: a single ramp of many ns stalls ngspice
-xa0p xa0 gclkb vddg vddg sg13_lv_pmos w=0.45u l=0.13u
-xa0c xa0 vss cap_cmim w=6u l=6u $ about 1 ns a stage
-xa1n xa1 xa0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xa1p xa1 xa0 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
-xa1c xa1 vss cap_cmim w=6u l=6u
-xa9n xa xa1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xa9p xa xa1 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
-xa9c xa vss cap_cmim w=6u l=6u
+xan xa gclkb vss vss sg13_lv_nmos w=0.3u l=0.13u $ one slow ramp, about 3 ns
+xap xa gclkb vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xac xa vss cap_cmim w=12u l=12u
 xa2n c2b xa vss vss sg13_lv_nmos w=0.5u l=0.13u
 xa2p c2b xa vddg vddg sg13_lv_pmos w=0.75u l=0.13u
 xa3n c2 c2b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xa3p c2 c2b vddg vddg sg13_lv_pmos w=0.75u l=0.13u
-* Five more stages for the non-overlap
-xw0n yb c2b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xw0p yb c2b vddg vddg sg13_lv_pmos w=0.45u l=0.13u
-xw0c yb vss cap_cmim w=11u l=11u
-xw1n y1 yb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xw1p y1 yb vddg vddg sg13_lv_pmos w=0.45u l=0.13u
-xw1c y1 vss cap_cmim w=11u l=11u
-xw2n y2 y1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xw2p y2 y1 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
-xw2c y2 vss cap_cmim w=11u l=11u
-xw3n y3 y2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xw3p y3 y2 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
-xw3c y3 vss cap_cmim w=11u l=11u
-xw4n ys y3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xw4p ys y3 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
-xw4c ys vss cap_cmim w=11u l=11u
+
+* Delay once more for the non-overlap
+* Each stage in series costs simulator timepoints at every edge, so one slow ramp replaces a chain.
+xwn ys c2b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xwp ys c2b vddg vddg sg13_lv_pmos w=0.45u l=0.13u
+xwc ys vss cap_cmim w=31u l=31u $ about 1.4 pF for 10 ns at tt
 xb2n cdb ys vss vss sg13_lv_nmos w=0.5u l=0.13u
 xb2p cdb ys vddg vddg sg13_lv_pmos w=0.75u l=0.13u
 xb3n cd cdb vss vss sg13_lv_nmos w=0.5u l=0.13u

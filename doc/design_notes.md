@@ -74,6 +74,34 @@ Gating the refresh capacitors' vcm switches on p2b made them overlap the p2 swit
 
 The first constant-gm core ran in strong inversion at W/L = 1; it now runs near weak inversion with a 31 kohm rppd. In the whole modulator the bias then stopped ngspice with "timestep too small" at its gate line. The causes found were a start-up pull-up of 0.15 um / 20 um, the rppd body tied to VSS while the branch foot floats in power-down, a slow enable edge from a minimum inverter driving 140 um of switch gates, and the rppd delay lines of the phase generator (below). The pull-up is now 0.5 um / 10 um, the rppd body is the branch foot, and the enable buffers are inv_4.
 
+### Second OTA's output common mode off by up to 9 mV
+
+The second integrator's output common mode sat 7 to 9 mV above its reference at ff_hot and 3 to 5 mV at tt after start (ota_start), so it never came within 1% and integrator_start2 read 3.09 us. Device currents read from a copy of the ota_start deck showed the cause. The common-mode loop has a DC gain of only 18.6 dB (ota_loop, tt), and it must absorb whatever differs between the PMOS sources and the NMOS output devices. The largest corner-dependent term was the error mirror (1 um / 2 um), whose output drain follows the supply while its diode sits at 0.35 V, so its ratio ran from 1.069 at ss_cold to 1.119 at ff_hot. The refresh switch on the sense node also left 1.7 mV of charge a cycle at ff_hot.
+
+The mirror is now 1 um / 6 um (ratio 1.023 to 1.039), the output sources are 10.5 um to centre the error pair, a dummy switch on p2b takes the refresh switch's charge back, and the refresh capacitors are 300 fF, so a sense error falls to a quarter each cycle. The held error is now within 2.1 mV at every corner, and the common mode settles in 0.90 us at tt and ss_cold and 0.74 us at ff_hot (ota_start).
+
+### A subtracting error amplifier lost the common-mode margin
+
+Feeding the error pair's other half through a second mirror that subtracts half its current from the diode tripled the common-mode DC gain (27.7 dB at tt). The loop gain of this OTA has a shelf near -5 dB between 10 and 20 MHz, so the crossover jumped to 45 to 52 MHz in phase 2 and cm_pm_integrator2 fell to 39.8 degrees at ff_hot. Its 0.25 um and 0.5 um mirror devices also spread the offset to -8 mV at ff_hot and +6 mV at ss_cold. It was not kept.
+
+### A longer error mirror moved the common-mode pole
+
+A 1 um / 8 um error mirror brought the three corners within 1.3 mV of each other, but its gate capacitance took cm_pm_integrator2 to 45.8 degrees at ff_hot. Narrow 0.5 um variants behaved erratically, and 0.5 um / 8 um sat 40 mV low at ff_hot. The mirror is 1 um / 6 um, at 56.7 degrees.
+
+### Output common mode follows the supply at the crossings
+
+At the crossings the second OTA's held common-mode error reaches -8 mV at ff and 1.08 V and +6 mV at ss and 1.32 V (ota_start with vdd set), and the first OTA's -14 and +7 mV, so both miss 1% there. The PMOS output sources (0.5 um) see the supply across them while their diode sees only its gate voltage. Sources and diode at 1 um took cm_pm_integrator2 to 32 to 39 degrees and were not kept. Not fixed.
+
+### Input pins loaded in power-down
+
+In power-down the bottom plates of the first integrator's input capacitors and of the second integrator's feedforward capacitors were held at the common mode, which collapses to VSS, so each off input switch held the pin's 0.4 V and leaked 100 nA out of INP and INN at ff_hot. The flash's test switch did the same to ATP and ATN (21.8 nA). In single-device decks at ff_hot an lv NMOS with Vgs = 0 and 0.4 V across it leaks 1.7 nA/um at L = 0.13 um and 10.4 nA/um at 0.3 um, while its on-resistance at ss_cold near 0.5 V rises as fast as the leakage falls. The product stays at 80 to 100 nA kohm um for every length, so a switch of the present strength across 0.4 V leaks about 40 nA whatever its length. Letting the plate float between the input and DAC switches still left 18 nA, and holding it at the reference would have drawn 77 nA a plate from the reference through the DAC switch.
+
+The first integrator's bottom plates are now held at the pins in power-down, and the DAC switch, which then holds the 0.4 V, has a 0.13 um NMOS. The second integrator's feedforward plates are held at the reference, which reverse-biases their input switches, and its zero switch is 1 um wide. The flash test NMOS keeps its 2 um width at 0.13 um, which keeps its tt resistance over the test levels. INP and INN now leak 7.8 nA and ATP and ATN 3.8 nA at ff_hot, and the power-down current is 0.624 uA (powerdown). The cost is the DAC switch's strength near mid-rail. In a copy of integrator_settle with the DAC stepping to 0.5 V or 0.55 V through 6 kohm at ss_cold, the first integrator's settling error grew from 0.003 to 0.010% to 0.025 to 0.040%, still within 0.1%. Doubling the DAC switch's PMOS only brought this to 0.023 to 0.028%, so it stays at 8 um.
+
+### The power-down bench subtracted the reference current
+
+The power-down bench takes the reference currents from 0 V probes placed in series from the source toward the circuit, so a current drawn reads positive there, against the supplies' negative, and the sum subtracted it. The figure was 4.8 nA low before this change. The sum now adds the reference probes with their own sign. The power bench summed its reference power the same way and now adds it too.
+
 ## Logic, levels and simulation
 
 ### RC delay lines stalled the whole-modulator transient
@@ -83,6 +111,12 @@ The phase generator first made its 2 ns and 5 ns delays with rppd resistors into
 ### Starved delay ramps stalled the whole-modulator transient
 
 The hand-written phase generator first made its early lead and its non-overlap with starved inverters (0.2 um / 2 um NMOS) ramping a MIM capacitor over 10 to 20 ns. With the integrators on the phase lines, ngspice stopped with "timestep too small" in the non-overlap after the first gated edges, reporting the bias (vddc or vbn), at every maximum step from 2 to 5 ns, and a 1 ns step only moved the stop to later clocks. Swapping the analog blocks for the first cut's kept the stop; swapping the phase generator for the first cut's removed it; and making the two ramps fast removed it with 3.7 iterations a timepoint instead of 15. The delays are now weak but not starved inverters (0.3 um / 0.5 um) into MIM loads, one stage for the early lead and two for the non-overlap, with four times stronger line drivers. The same symptom, reported at the bias, came from rppd delay lines in the first cut (below).
+
+### A NaN in one Newton iterate stopped every converting run
+
+Even with short delay stages the whole modulator stopped while converting (5.79 us into the tt timing run), always naming the bias header node vddc. With `set ngdebug` ngspice reports that this node is NaN: vddc is simply the first node it checks, and the whole solution is NaN. The stop was exactly repeatable and did not move with `itl4=40`, KLU, `gmin=1e-11`, `rshunt=1e12`, a capacitor on vddc, or with ideal resistors or capacitors in place of the kit's rhigh and cap_cmim. So one Newton iterate carries the kit's MOS model into a bias where it returns NaN, and every smaller step then starts from that iterate. The kit's OSDI MOS model has no iteration limiting, so the iterate can overshoot on a sharp edge. Looser tolerances (`abstol=1e-11 vntol=1e-5`) brought the stop forward to 1.1 us. The stops came at fast events: a small inverter switching the large phase-line drivers in the non-overlap, and the flash firing on the rising edge.
+
+A tighter truncation tolerance keeps the steps short on every edge, so the iterates stay close. `trtol=3` moved the stops to 6.7 and 8.1 us. `trtol=1` ran 29 clocks to the end in every variant tried, with 3.4 iterations a timepoint instead of 8.9, because far fewer timepoints are rejected. `trtol=1` is now a simulator option of every bench in signoff/palisade.toml. Its cost is more timepoints at every edge, so each stage in series after an edge now costs more. The phase generator's early lead and non-overlap are therefore single slow ramps (0.3 um / 0.45 um inverters into 12 um and 31 um MIM squares), which cut the timepoints by 13% and the phase generator to 109 MOS, with non-overlap 6.5, 9.7 and 19.1 ns and early lead 1.3 to 5.0 ns at ff_hot, tt and ss_cold (phase_gen). The starved and RC delay stops above were probably the same failure.
 
 ### Counter leakage at ff_hot
 
