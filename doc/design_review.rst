@@ -116,12 +116,12 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
    * - R11
      - The whole modulator took 35 s of CPU a clock (1570 MOS, 611 timepoints, 4.1 iterations each), about 20 CPU-hours for CI.
      - blocking
-     - 976 MOS: the phase generator is hand-written transistor logic (121 MOS against 517 in kit cells), the tap selection is decoded by series switches straight from the set-reset latches' complementary outputs (144 MOS against 292), one clock inverter drives the whole flash, and the injection switches and decode are single devices where the node allows (76 MOS). The whole-modulator decks take a 5 ns maximum step. Starved delay ramps that stalled the transient were replaced (doc/design_notes.md).
+     - 965 MOS: the phase generator is hand-written transistor logic with single-ramp delays (109 MOS against 517 in kit cells), the tap selection is decoded by series switches straight from the set-reset latches' complementary outputs (144 MOS against 292), one clock inverter drives the whole flash, and the injection switches and decode are single devices where the node allows (76 MOS). The whole-modulator decks take a 5 ns maximum step and factor the matrix with KLU (12.4 s against 15.6 s a converting clock, 566 timepoints and 3.56 iterations each, make cpu at tt). Not met: a clock still costs more than the 10 s that eight runs at once allow.
      - ``make cpu`` (MOS count, timepoints a clock, iterations a timepoint, seconds a clock, in the README's CPU table); CI's own wall time.
    * - R12
      - ngspice stopped at ss_cold in power-down (NaN operating point) and at the enable edge.
      - blocking
-     - The gated supply is pulled to VSS in power-down, the bias core sits behind a PMOS header with every core node held at VSS, and every integrator and injection plate has a keeper in power-down. No simulator option is added; the decks keep gear at reltol 1e-3 with a 5 ns maximum step.
+     - The gated supply is pulled to VSS in power-down, the bias core sits behind a PMOS header with every core node held at VSS, and every integrator and injection plate has a keeper in power-down. One simulator option is added, `trtol=1`, after the converting stops were traced to a NaN in a single Newton iterate (doc/design_notes.md); the power-down figure with it comes from CI's powerdown run of this revision. Converting runs still stop on some clock edges after about 100 clocks, which is open.
      - Every whole-modulator bench at every corner it names; ``bias_startup``, ``ota_start`` and ``integrator_settle`` run to their ends at every corner, and at tt with reltol 5e-3 and with trapezoidal integration.
    * - R13
      - The second OTA's phase-2 loop bandwidth (3.9 to 6.6 MHz) left V2 unsettled when the flash latched, and the loop overloaded.
@@ -142,7 +142,7 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
      - Power-down current was 1.965 uA at ff_hot against 2 uA.
      - major
      - Bias sinks on a switched foot and the bias core behind a header: bias and both integrators draw 0.095 uA at ff_hot.
-     - Row ``powerdown_current``: 0.624 uA at ff_hot, printed per block (logic 0.483 uA).
+     - Row ``powerdown_current``: 0.624 uA at ff_hot, printed per block (logic 0.483 uA); the bench now adds the reference currents with their own sign.
    * - R17
      - A post's error message was reported garbled, and ``make build`` did not regenerate the loop-gain deck.
      - minor
@@ -152,7 +152,7 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
      - INP, INN, ATP and ATN were loaded in power-down through half-on PMOS switches (96 nA and 7.0 uA at tt).
      - major
      - Every PMOS switch gate is driven from the always-on supply by gates whose inputs are 0 in power-down, so it sits at VDD; every NMOS gate sits at VSS.
-     - Row ``pin_leakage`` (at most 10 nA a pin): 1.05 nA at tt, met at ss_cold, 100.1 nA at ff_hot where the off switches leak at 105 C (signoff/pending).
+     - Row ``pin_leakage`` (at most 10 nA a pin): 7.83 nA at ff_hot, 0.058 nA at tt, 0.0015 nA at ss_cold, with the first integrator's bottom plates held at the pins and the feedforward plates at the reference in power-down.
    * - R19
      - Trim ran at 0.400 V while the flash works at 18.5 d (0.411 V).
      - major

@@ -239,7 +239,8 @@ proc ::measure::decimate_levels {sums} {
 
 # Replay the loop equations from the run's own output and find when the loop has woken.
 # Each list holds one value per clock, taken at the end of phase 1 in full-scale units.
-# An update counts as settled within relative times its own size plus a small floor.
+# An update counts as settled within relative times its own size plus a small floor, once the
+# settled loop's constant offset in each update is taken out.
 proc ::measure::replay_wakeup {x y v1 v2 cm1 cm2 relative floor cm_relative} {
     set count [llength $x]
     foreach name {y v1 v2 cm1 cm2} {
@@ -261,19 +262,40 @@ proc ::measure::replay_wakeup {x y v1 v2 cm1 cm2 relative floor cm_relative} {
         set final($name) [expr {$sum / ($count - $tail)}]
     }
 
-    # Mark each clock whose update, or common mode, breaks the loop equations
-    set last_bad -1
+    # Find each update's miss against the loop equations
+    set misses1 {}
+    set misses2 {}
+    set wants1 {}
+    set wants2 {}
     for {set n 1} {$n < $count - 1} {incr n} {
         set xn [lindex $x $n]
         set yn [lindex $y $n]
         set e_now [expr {[lindex $v2 $n] - $yn / 2.0}]
         set e_before [expr {[lindex $v2 $n-1] - [lindex $y $n-1] / 2.0}]
-        set step1 [expr {[lindex $v1 $n+1] - [lindex $v1 $n]}]
-        set step2 [expr {[lindex $v2 $n+1] - [lindex $v2 $n]}]
         set want1 [expr {($xn - $yn) / 2.0}]
         set want2 [expr {[lindex $v1 $n] - $yn + $xn / 2.0 + $e_now - $e_before}]
-        set bad [expr {abs($step1 - $want1) > $relative * abs($want1) + $floor
-                       || abs($step2 - $want2) > $relative * abs($want2) + $floor}]
+        lappend wants1 $want1
+        lappend wants2 $want2
+        lappend misses1 [expr {[lindex $v1 $n+1] - [lindex $v1 $n] - $want1}]
+        lappend misses2 [expr {[lindex $v2 $n+1] - [lindex $v2 $n] - $want2}]
+    }
+
+    # Take the settled loop's own update offsets from the last quarter, as the common modes.
+    # A constant offset is a DC error of the awake loop, which the DC rows judge.
+    foreach name {misses1 misses2} {
+        set values [lrange [set $name] [expr {$tail - 1}] end]
+        set offset($name) [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    }
+
+    # Mark each clock whose update, or common mode, breaks the loop equations
+    set last_bad -1
+    for {set n 1} {$n < $count - 1} {incr n} {
+        set want1 [lindex $wants1 $n-1]
+        set want2 [lindex $wants2 $n-1]
+        set miss1 [expr {[lindex $misses1 $n-1] - $offset(misses1)}]
+        set miss2 [expr {[lindex $misses2 $n-1] - $offset(misses2)}]
+        set bad [expr {abs($miss1) > $relative * abs($want1) + $floor
+                       || abs($miss2) > $relative * abs($want2) + $floor}]
         foreach name {cm1 cm2} {
             set value [lindex [set $name] $n]
             if {abs($value - $final($name)) > $cm_relative * abs($final($name))} {

@@ -231,5 +231,17 @@ test replay-8 {a record of 8 clocks fails and names its length} -body {
     measure::replay_wakeup {*}[loop_records::lists $record] 0.01 0.002 0.01
 } -returnCodes error -result {measure: replay needs at least 12 clocks, got 8}
 
+test replay-9 {constant update offsets of the awake loop leave the wake-up where it was} -body {
+    set clean [loop_records::wake 64 0.3 10 {error 0.25 tau 0.15}]
+    set offset [loop_records::wake 64 0.3 10 {error 0.25 tau 0.15 offset 0.0025}]
+    list [measure::replay_wakeup {*}[loop_records::lists $clean] 0.01 0.002 0.01] \
+         [measure::replay_wakeup {*}[loop_records::lists $offset] 0.01 0.002 0.01]
+} -result {11 11}
+
+test replay-10 {a settling over several clocks wakes later still} -body {
+    set record [loop_records::wake 64 0.3 10 {error 0.25 tau 2.5}]
+    measure::replay_wakeup {*}[loop_records::lists $record] 0.01 0.002 0.01
+} -result 16
+
 removeDirectory measure_scratch
 cleanupTests

@@ -39,11 +39,13 @@ proc ::loop_records::run {count amplitude bin {hd3_dbc ""}} {
 
 # A wake-up record: reset until clock release, then the loop with optional faults.
 # Options: error and tau (each step short by error * exp(-j / tau), j clocks after release),
-# gain (every step scaled), cm_tau (common modes settling from 0.3 V), constant (x held at amplitude).
+# gain (every step scaled), offset (added to every step of both integrators), cm_tau (common modes
+# settling from 0.3 V), constant (x held at amplitude).
 proc ::loop_records::wake {count amplitude release options} {
     set error [expr {[dict exists $options error] ? [dict get $options error] : 0.0}]
     set tau [expr {[dict exists $options tau] ? [dict get $options tau] : 1.0}]
     set gain [expr {[dict exists $options gain] ? [dict get $options gain] : 1.0}]
+    set offset [expr {[dict exists $options offset] ? [dict get $options offset] : 0.0}]
     set cm_tau [expr {[dict exists $options cm_tau] ? [dict get $options cm_tau] : 0.0}]
     set constant [expr {[dict exists $options constant] ? [dict get $options constant] : 0}]
 
@@ -75,8 +77,8 @@ proc ::loop_records::wake {count amplitude release options} {
         }
         set short [expr {$error * exp(-($n - $release) / double($tau))}]
         set scale [expr {$gain * (1.0 - $short)}]
-        set step1 [expr {$scale * ($x - $y) / 2.0}]
-        set step2 [expr {$scale * ($v1 - $y + $x / 2.0 + $e - $e_before)}]
+        set step1 [expr {$scale * ($x - $y) / 2.0 + $offset}]
+        set step2 [expr {$scale * ($v1 - $y + $x / 2.0 + $e - $e_before) - 4 * $offset}]
         set v1 [expr {$v1 + $step1}]
         set v2 [expr {$v2 + $step2}]
         set e_before $e

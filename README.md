@@ -55,36 +55,37 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## Results
 
-Every figure below is a schematic figure (no layout is drawn yet) from `signoff sim signoff/palisade.toml BENCH` runs of this revision; the real-number model is not built, so there is no model figure yet. Unmet rows are listed with their reasons in `signoff/pending`, which CI prints.
+Every figure below is a schematic figure (only the comparator slice is drawn, and the modulator still simulates its schematic) from `signoff sim signoff/palisade.toml BENCH` runs of this revision; the real-number model is not built, so there is no model figure yet. Unmet rows are listed with their reasons in `signoff/pending`, which CI prints.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| SNDR at -4 dBFS, transistors | >= 72 dB | not measured | | | tran_sndr |
+| SNDR at -4 dBFS, transistors | >= 72 dB | stops at 30.6 us | | | tran_sndr |
 | DC transfer error | <= 1 %FS | not measured | not measured | not measured | dc_transfer |
-| wake-up time | <= 3 us | not measured | not measured | not measured | wakeup |
+| wake-up time | <= 3 us | 4.43 us | | | wakeup |
+| active power | <= 300 uW | 211.0 uW | | | power |
 | bias start-up | <= 1 us | 0.317 us | 0.411 us | 0.274 us | bias_startup |
-| power-down current | <= 2 uA | | | 0.624 uA | powerdown |
-| pin current in power-down, worst pin | <= 10 nA | 1.05 nA | 0.005 nA | 100.1 nA | powerdown |
+| power-down current | <= 2 uA | 0.019 uA | 0.008 uA | 0.624 uA | powerdown |
+| pin current in power-down, worst pin | <= 10 nA | 0.058 nA | 0.0015 nA | 7.83 nA | powerdown |
 | phase margin, integrator 1 | >= 55 deg | 86.8 | 102.4 | 72.6 | ota_loop |
 | phase margin, integrator 2 | >= 55 deg | 63.8 | 74.2 | 58.8 | ota_loop |
-| CMFB phase margin, integrator 1 | >= 45 deg | 55.1 | 52.8 | 57.5 | ota_loop |
-| CMFB phase margin, integrator 2 | >= 45 deg | 70.6 | 67.5 | 72.9 | ota_loop |
+| CMFB phase margin, integrator 1 | >= 45 deg | 54.3 | 52.1 | 56.4 | ota_loop |
+| CMFB phase margin, integrator 2 | >= 45 deg | 58.4 | 57.6 | 56.7 | ota_loop |
 | phase-2 unity-gain frequency, integrator 1 / 2 | (settling) | 33.2 / 20.5 MHz | 21.9 / 14.8 MHz | 46.8 / 26.2 MHz | ota_loop |
 | OTA DC gain, integrator 1 / 2 | (model input) | 55.0 / 54.6 dB | 56.6 / 56.1 dB | 52.9 / 52.5 dB | ota_loop |
-| full-scale step left at phase end, integrator 1 / 2 | <= 0.1 % | 0.012 / 0.0006 % | 0.018 / 0.023 % | 0.005 / 0.023 % | integrator_settle |
-| output common mode settled after enable, integrator 1 / 2 | <= 1.3 us | 1.06 / 2.93 us | 1.21 / 1.06 us | 0.74 / 3.09 us | ota_start |
-| phase non-overlap | >= 5 ns | 10.2 ns | 18.9 ns | 6.3 ns | phase_gen |
+| full-scale step left at phase end, integrator 1 / 2 | <= 0.1 % | 0.014 / 0.004 % | 0.020 / 0.047 % | 0.005 / 0.051 % | integrator_settle |
+| output common mode settled after enable, integrator 1 / 2 | <= 1.3 us | 1.06 / 0.90 us | 1.21 / 0.90 us | 0.75 / 0.75 us | ota_start |
+| phase non-overlap | >= 5 ns | 9.7 ns | 19.1 ns | 6.5 ns | phase_gen |
 | loop release after EN | >= 1.3 us | 1.72 us | 1.73 us | 1.57 us | phase_gen |
 | held injection error / droop | <= 25 % / 0.5 mV | 4.2 % / 0.0001 mV | 9.6 % / 0.0000 mV | 1.0 % / 0.026 mV | injection_hold |
 | trim span and step | >= 30 mV, 4.3 to 5.7 mV | stops | | | trim_range |
 
-"not measured" means that no run of the whole modulator with this revision's blocks has reached its figure: ngspice stops with "timestep too small" during conversion (at 5.79 us in the tt timing run). "stops" means that ngspice ends the bench before a figure is printed. The power-down current at ff_hot is split as logic 0.483 uA, integrator 1 0.052 uA, integrator 2 0.041 uA, injection 0.047 uA and bias 0.002 uA. The delayed injection capacitors draw 280 to 369 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
+"stops" means that ngspice ends the bench with "timestep too small" before a figure is printed (doc/design_notes.md, "A NaN in one Newton iterate stopped every converting run" and "Converting runs still stop at a clock edge"). The wake-up time at tt is the clock after which both integrators' updates follow the loop equations replayed from the run's own DOUT; it misses because the second integrator's update strays 0.0028 of full scale from its equation at the 12th clock after EN, against 0.0023 allowed. The ss_cold and ff_hot whole-modulator figures come from CI's run only. The power-down current at ff_hot is split as logic 0.483 uA, integrator 1 0.052 uA, integrator 2 0.041 uA, injection 0.047 uA and bias 0.002 uA. The delayed injection capacitors draw 280 to 369 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
 
 The leakage figures behind the power-down design are in doc/leakage.md, the design review's findings and their coverage in doc/design_review.rst, and the failures met while designing in doc/design_notes.md.
 
 ## Running it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Tcl 8.6 with tcllib, GNU make and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, Tcl 8.6 with tcllib, GNU make and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 The main job converts a -4 dBFS tone with the whole modulator in transistors at the typical corner and prints its spectrum figures:
 
@@ -100,14 +101,29 @@ make test
 
 `make signoff` runs every configuration in `signoff/` at every corner, as CI does (`.ci/run`).
 
+## Comparator layout
+
+The comparator slice is drawn by `layout/comparator.tcl` with the kit's Magic device generators and two kit NOR gates, and the same script stacks eighteen slices into the flash column, every other one flipped so that like rails meet. `make build` writes both into `build/layout/`, and `make layout-figure` redraws `doc/comparator_layout.png` from them. The devices are one line each at the top of the script, so a new sizing is a small edit there. `signoff/comparator.toml` judges both cells.
+
+| cell | size | DRC | LVS |
+|---|---|---|---|
+| comparator | 23.6 x 15.74 um | no violation | 27 devices, 14 ports match |
+| comparator_array | 32.6 x 284 um | no violation | 486 devices, 132 ports match |
+
+Inside the slice the four input devices and two dummies share one common-centroid row, and the cross-coupled pairs, the reset devices and the trim capacitors are drawn as mirror images. In the column the supplies, V2, the clocks and the eighteen tap lines run vertically on Metal4, and each slice's four trim bits and two outputs leave on Metal3 on the right.
+
 ## CPU
 
-`make cpu` runs the whole modulator from EN to release and then 10 converting clocks at tt, and prints the MOS count, timepoints a clock, iterations a timepoint and seconds a clock of the converting clocks. The modulator has 976 MOS (flash 502, dac_select 144, phase_gen 121, injection 76, the two integrators with their OTAs 118, bias 14, divider 1). In this revision's run the start ran at 290 timepoints a clock, 4.0 iterations a timepoint and 7.9 s a clock with other simulations sharing the machine, but ngspice stopped with "timestep too small" at 5.79 us, 0.1 clock before the end, so `make cpu` prints no converting figure and fails. Up to the stop the converting clocks took about 24 s each at 8.8 iterations a timepoint.
+`make cpu` runs the whole modulator from EN to release and then 10 converting clocks at tt, and prints the MOS count, timepoints a clock, iterations a timepoint and seconds a clock of the converting clocks. The modulator has 965 MOS (flash 502, dac_select 144, phase_gen 109, injection 76, the two integrators with their OTAs 119, bias 14, divider 1). Every bench runs with `trtol=1` (doc/design_notes.md), and the whole-modulator decks factor the matrix with KLU. The figures below are from `make cpu` runs of this revision with three to seven other simulations sharing the 8 cores.
 
-| run | clocks | seconds a clock | wall time on 8 cores |
-|---|---|---|---|
-| make cpu, start to release, tt | 8.6 | 7.9 | 68 s |
-| make cpu, converting, tt | 10 | about 24 (stops at 5.79 us) | |
-| CI, `signoff run` of signoff/palisade.toml on a clean clone | | | 1485 s (SIGNOFF OPEN), with the whole-modulator runs stopping early |
+| run | clocks | timepoints a clock | iterations a timepoint | seconds a clock |
+|---|---|---|---|---|
+| make cpu, converting, tt, default solver | 10 | 566 | 3.56 | 15.6 |
+| the same deck with KLU | 10 | 566 | 3.56 | 12.4 |
+| tran_sndr, tt, KLU, nine simulations on 8 cores, to its stop at 30.6 us | 98 | 560 | 7.1 | 27 |
 
-Each whole-modulator bench sets its minutes (tran_sndr 40, dc_transfer 30, the others 20), which bounds CI's wall time while the whole-modulator runs stop early.
+A converting clock still costs more than the 10 s that eight runs at once allow, so the long whole-modulator benches set their minutes from these figures (tran_sndr 100, dc_transfer 50, test_mode 30, the others 20). CI's own wall time is given with the closing run of each revision below.
+
+| CI run | wall time on 8 cores | verdict |
+|---|---|---|
+| `signoff run` of signoff/palisade.toml, previous revision, clean clone | 1485 s | SIGNOFF OPEN, whole-modulator runs stopping early |

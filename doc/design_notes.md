@@ -118,6 +118,26 @@ Even with short delay stages the whole modulator stopped while converting (5.79 
 
 A tighter truncation tolerance keeps the steps short on every edge, so the iterates stay close. `trtol=3` moved the stops to 6.7 and 8.1 us. `trtol=1` ran 29 clocks to the end in every variant tried, with 3.4 iterations a timepoint instead of 8.9, because far fewer timepoints are rejected. `trtol=1` is now a simulator option of every bench in signoff/palisade.toml. Its cost is more timepoints at every edge, so each stage in series after an edge now costs more. The phase generator's early lead and non-overlap are therefore single slow ramps (0.3 um / 0.45 um inverters into 12 um and 31 um MIM squares), which cut the timepoints by 13% and the phase generator to 109 MOS, with non-overlap 6.5, 9.7 and 19.1 ns and early lead 1.3 to 5.0 ns at ff_hot, tt and ss_cold (phase_gen). The starved and RC delay stops above were probably the same failure.
 
+### Converting runs still stop at a clock edge
+
+With `trtol=1` the tt spectrum run still stopped with "timestep too small" at 30.625 us, exactly on the 98th rising clock edge, after 7.1 iterations a timepoint on average against 3.6 in the 10 converting clocks of `make cpu` (tran_sndr, tt). The rising edge fires the flash, and with a tone some comparator always sits within a fraction of a millivolt of its threshold. The trim_range bench stops the same way at the comparator tail with 0.35 mV across the input (doc/crossings.md). A latch near its balance point has a negative conductance that cancels C/h when the step h comes near its regeneration time constant, so the Newton matrix is nearly singular there, and an iterate without limiting can run into the model's NaN. This is the likely mechanism but it is not proven, and it is not fixed. Shorter steps made the stops rarer (`trtol` 7, 3 and 1 gave stops after about 5, 20 and 98 clocks).
+
+### Phase generator bench counted one edge twice
+
+With `trtol=1` the phase_gen bench reported runts on p2e at ff_hot that the waveform did not have. The pulse count of the phase 2 lines starts 1 ps after their first fall, and a measurement that starts that close to a crossing finds the same crossing again, so every rise was paired with the previous fall. The count now starts 2 ns after the first fall.
+
+### Integrator common mode follows the supply
+
+Both OTAs' output common mode rises by about 43 mV a volt of supply at every device corner (ota_loop operating point), so the start rows miss at the supply ends: 13.7 and 7.6 mV held after start with ff devices at 105 C and 1.08 V, and misses at tt at 1.08 and 1.32 V and at ss_cold at 1.32 V (ota_start, doc/crossings.md). The PMOS output sources see the supply across them while their diode does not, and the diode-loaded common-mode loop has too little DC gain to take the difference out. Not fixed.
+
+### Trim span short at ss_cold
+
+At ss_cold the trim steps of the schematic slice are 1.9 to 2.7 mV, so the upper shift from code 8 to code 15 is 20.3 mV against the 30 mV span, from transients that ran to their end (trim_range, doc/crossings.md). The shift follows I/gm of the input pair, which is smallest at ss, -20 C and 1.08 V. Not fixed.
+
+### Wake-up replay read the awake loop's offset as a miss
+
+On the first converting wake-up run (wakeup, tt) the first integrator's update sat 0.002 to 0.004 of full scale above its equation and the second's 0.006 to 0.011 below it at every clock, so the replay never found a settled clock. A constant update offset is a DC error of the awake loop, which the DC rows judge, so the replay now takes each integrator's mean miss over the last quarter of the record out before it compares, as it already did for the common modes. A gain error still never settles (tcltest replay-3, replay-9, replay-10).
+
 ### Counter leakage at ff_hot
 
 The first counter released the loop two clocks early at ff_hot: a 1 fF latch node that floats for a clock leaked 0.7 V through its off PMOS pass device (8 nA/um at 105 C). A 3 x 3 um MIM load on each floating node (13 fF) keeps the droop under 0.1 V.
@@ -125,6 +145,18 @@ The first counter released the loop two clocks early at ff_hot: a 1 fF latch nod
 ### Leakage against channel length at ff_hot
 
 NMOS leakage rises with length (3.7 nA/um at L = 0.13 um, 25 nA/um at 0.5 um) while PMOS leakage falls (8.2 to 0.7 nA/um). Switches whose source sits at 0.2 V or more with the gate at 0 leak only picoamperes. The phase generator's power-down current is mostly the 8 um header and the PMOS of the NMOS-line drivers.
+
+### Drawn slice: unequal branch wiring moved the threshold
+
+The first drawing of the comparator slice gave each net its own Metal3 track in the order its stubs needed. On the extracted slice dl carried 9.2 fF of wiring against 7.6 fF on dr, or ran beside the clkb track, and inn ran beside the vdd column line. At code 8 and tt the extracted slice still decided 0 at +50 mV, where the schematic flips between +20 and +30 mV, and trim_range read a span of 6.5 mV. The tracks of dl and dr, and of ol and or, now span mirror images about the slice's axis or the same stretch, their stubs share one length, tail tracks close each group of paired tracks, a second vdd line flanks inp, and each side's trim gates share one Metal1 bar in place of a long Metal3 track. The extracted wiring is now 9.2 and 9.7 fF on dl and dr, 13.7 and 13.9 fF on ol and or, and 12.2 fF on each input.
+
+### Trim diluted by the drawn wiring
+
+On the extracted slice the trim step at ss_cold is 2.1 to 2.3 mV, a span of 16.6 mV against 30 mV (trim_range). The 0.3 um MOS units are small against the 9 to 10 fF of wiring on each branch node, which the schematic does not carry. Not fixed: the trim units need sizing against the extracted branch load. Listed in signoff/pending.
+
+### Decisions that are not monotonic near the threshold
+
+A sweep in 2.5 mV steps at code 8 and tt on the extracted slice decides 1 from +2.5 to +10 mV, 0 from +12.5 to +17.5 mV and 1 from +20 mV on; the schematic flips back once between +17.5 and +20 mV. The bisection of trim_range then reads a first step of 23 to 26 mV at tt and ff_hot, and its spans there (37.7 and 54.8 mV) are not trustworthy. Not fixed; it belongs with the tail and trim redesign. Listed in signoff/pending.
 
 ### Comparator offsets at the end taps
 
