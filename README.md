@@ -60,8 +60,8 @@ Every figure below is a schematic figure (only the comparator slice is drawn, an
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
 | SNDR at -4 dBFS, transistors | >= 72 dB | stops at 30.6 us | | | tran_sndr |
-| DC transfer error | <= 1 %FS | not measured | not measured | not measured | dc_transfer |
-| wake-up time | <= 3 us | 4.43 us | | | wakeup |
+| DC transfer error, vin_fs -0.5 / 0 / 0.5 | <= 1 %FS | 0.347 % / stops / stops | stops | stops | dc_transfer |
+| wake-up time | <= 3 us | 4.43 us | stops at 1.59 us | 6.61 us | wakeup |
 | active power | <= 300 uW | 211.0 uW | | | power |
 | bias start-up | <= 1 us | 0.317 us | 0.411 us | 0.274 us | bias_startup |
 | power-down current | <= 2 uA | 0.019 uA | 0.008 uA | 0.624 uA | powerdown |
@@ -79,7 +79,7 @@ Every figure below is a schematic figure (only the comparator slice is drawn, an
 | held injection error / droop | <= 25 % / 0.5 mV | 4.2 % / 0.0001 mV | 9.6 % / 0.0000 mV | 1.0 % / 0.026 mV | injection_hold |
 | trim span and step | >= 30 mV, 4.3 to 5.7 mV | stops | | | trim_range |
 
-"stops" means that ngspice ends the bench with "timestep too small" before a figure is printed (doc/design_notes.md, "A NaN in one Newton iterate stopped every converting run" and "Converting runs still stop at a clock edge"). The wake-up time at tt is the clock after which both integrators' updates follow the loop equations replayed from the run's own DOUT; it misses because the second integrator's update strays 0.0028 of full scale from its equation at the 12th clock after EN, against 0.0023 allowed. The ss_cold and ff_hot whole-modulator figures come from CI's run only. The power-down current at ff_hot is split as logic 0.483 uA, integrator 1 0.052 uA, integrator 2 0.041 uA, injection 0.047 uA and bias 0.002 uA. The delayed injection capacitors draw 280 to 369 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
+"stops" means that ngspice ends the bench with "timestep too small" before a figure is printed (doc/design_notes.md, "A NaN in one Newton iterate stopped every converting run" and "Converting runs still stop at a clock edge"). The wake-up time at tt is the clock after which both integrators' updates follow the loop equations replayed from the run's own DOUT; it misses because the second integrator's update strays 0.0028 of full scale from its equation at the 12th clock after EN, against 0.0023 allowed. The ss_cold and ff_hot whole-modulator figures come from CI's run of this revision. The power-down current at ff_hot is split as logic 0.483 uA, integrator 1 0.052 uA, integrator 2 0.041 uA, injection 0.047 uA and bias 0.002 uA. The delayed injection capacitors draw 280 to 369 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
 
 The leakage figures behind the power-down design are in doc/leakage.md, the design review's findings and their coverage in doc/design_review.rst, and the failures met while designing in doc/design_notes.md.
 
@@ -118,8 +118,8 @@ Inside the slice the four input devices and two dummies share one common-centroi
 
 | run | clocks | timepoints a clock | iterations a timepoint | seconds a clock |
 |---|---|---|---|---|
-| make cpu, converting, tt, default solver | 10 | 566 | 3.56 | 15.6 |
-| the same deck with KLU | 10 | 566 | 3.56 | 12.4 |
+| make cpu, converting, tt | 10 | 566 | 3.56 | 12.4 |
+| the same deck with ngspice's default solver | 10 | 566 | 3.56 | 15.6 |
 | tran_sndr, tt, KLU, nine simulations on 8 cores, to its stop at 30.6 us | 98 | 560 | 7.1 | 27 |
 
 A converting clock still costs more than the 10 s that eight runs at once allow, so the long whole-modulator benches set their minutes from these figures (tran_sndr 100, dc_transfer 50, test_mode 30, the others 20). CI's own wall time is given with the closing run of each revision below.
@@ -127,3 +127,4 @@ A converting clock still costs more than the 10 s that eight runs at once allow,
 | CI run | wall time on 8 cores | verdict |
 |---|---|---|
 | `signoff run` of signoff/palisade.toml, previous revision, clean clone | 1485 s | SIGNOFF OPEN, whole-modulator runs stopping early |
+| `signoff run` of signoff/comparator.toml and signoff/palisade.toml, this revision, clean clone | 2899 s | SIGNOFF OPEN for both, every failing item pending |

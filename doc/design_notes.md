@@ -120,7 +120,7 @@ A tighter truncation tolerance keeps the steps short on every edge, so the itera
 
 ### Converting runs still stop at a clock edge
 
-With `trtol=1` the tt spectrum run still stopped with "timestep too small" at 30.625 us, exactly on the 98th rising clock edge, after 7.1 iterations a timepoint on average against 3.6 in the 10 converting clocks of `make cpu` (tran_sndr, tt). The rising edge fires the flash, and with a tone some comparator always sits within a fraction of a millivolt of its threshold. The trim_range bench stops the same way at the comparator tail with 0.35 mV across the input (doc/crossings.md). A latch near its balance point has a negative conductance that cancels C/h when the step h comes near its regeneration time constant, so the Newton matrix is nearly singular there, and an iterate without limiting can run into the model's NaN. This is the likely mechanism but it is not proven, and it is not fixed. Shorter steps made the stops rarer (`trtol` 7, 3 and 1 gave stops after about 5, 20 and 98 clocks).
+With `trtol=1` the tt spectrum run still stopped with "timestep too small" at 30.625 us, exactly on the 98th rising clock edge, after 7.1 iterations a timepoint on average against 3.6 in the 10 converting clocks of `make cpu` (tran_sndr, tt). The rising edge fires the flash, and with a tone some comparator always sits within a fraction of a millivolt of its threshold. The trim_range bench stops the same way at the comparator tail with 0.35 mV across the input (doc/crossings.md). A latch near its balance point has a negative conductance that cancels C/h when the step h comes near its regeneration time constant, so the Newton matrix is nearly singular there, and an iterate without limiting can run into the model's NaN. This is the likely mechanism but it is not proven, and it is not fixed. Shorter steps made the stops rarer (`trtol` 7, 3 and 1 gave stops after about 5, 20 and 98 clocks). In CI's run of this revision four different decks (the spectrum, and DC inputs of 0 at tt and of -0.5 and 0 at ff_hot) stopped at the same instant, 30.625 us, although their inputs and corners differ, so the clock's 98th edge itself, and not only the state of a latch, takes part. A pulse source driving an RC load or two kit inverters with the same options ran past it without a stop, so the cause is not found. At ss_cold the whole-modulator runs stop earlier, 1.3 to 1.9 us after start, before release.
 
 ### Phase generator bench counted one edge twice
 
