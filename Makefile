@@ -13,7 +13,8 @@ build:
 	tclsh scripts/make_ota_loop.tcl
 	tclsh scripts/make_phase_gen_bench.tcl
 	mkdir -p build/layout && rm -f build/layout/*.gds
-	$(MAGIC) layout/comparator.tcl </dev/null >build/layout/comparator.log 2>&1 || (tail -20 build/layout/comparator.log; exit 1)
+	DRAW=slice $(MAGIC) layout/comparator.tcl </dev/null >build/layout/comparator.log 2>&1 || (tail -20 build/layout/comparator.log; exit 1)
+	DRAW=array $(MAGIC) layout/comparator.tcl </dev/null >build/layout/comparator_array.log 2>&1 || (tail -20 build/layout/comparator_array.log; exit 1)
 	test -s build/layout/comparator.gds -a -s build/layout/comparator_array.gds
 
 # Comparator slice and flash column figure, from the built GDS

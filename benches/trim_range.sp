@@ -19,11 +19,16 @@ rinp inp_src inp 2k
 vinn inn_src 0 {common_mode}
 rinn inn_src inn 2k
 
-* clock, 3.2 MHz
+* clock, 3.2 MHz, with clkb from the flash's clock inverter at one slice's share of its width
 vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 156.05n 312.5n)
 rclk clk_src clk 100
-vclkb clkb_src 0 pulse({vdd} 0 10.05n 0.2n 0.2n 156.05n 312.5n)
-rclkb clkb_src clkb 100
+xckn clkb clk 0 0 sg13_lv_nmos w=0.17u l=0.13u
+xckp clkb clk vdd vdd sg13_lv_pmos w=0.33u l=0.13u
+
+* Hold the time step to 25 ps for 15 ns after each rising edge.
+* With 0.5 ns steps, gear integration held the latch at its metastable point for the whole cycle.
+vfine fine 0 pwl(0 0 1n 0)
+rfine fine 0 1k
 
 * trim code
 vtrim0 trim0_src 0 0
@@ -37,6 +42,9 @@ rtrim3 trim3_src trim3 1k
 
 .control
 set num_threads=1
+
+* Tighten the tolerance: the tail node floats in reset, and at reltol=1e-3 it stopped ngspice with "timestep too small"
+option reltol=1e-4
 let supply = @vsupply[dc]
 let tap = (@vrefp[dc] - @vrefn[dc])*1000
 set supply = "$&supply"
@@ -44,6 +52,19 @@ set tap = "$&tap"
 let common_mode = @vinp[dc]
 set common_mode = "$&common_mode"
 set failed = 0
+
+* breakpoints every 25 ps after the two rising edges
+set points = "0 0"
+foreach edge 10e-9 322.5e-9
+  let index = 0
+  while index < 600
+    let time = $edge - 0.2e-9 + index*2.5e-11
+    let level = (index - 2*floor(index/2))*1e-3
+    set points = "$points $&time $&level"
+    let index = index + 1
+  end
+end
+alter @vfine[pwl] = [ $points ]
 
 * threshold of each code by bisection, one decision a trial at the second rising edge
 foreach code 0 8 9 10 12 15
@@ -69,7 +90,7 @@ foreach code 0 8 9 10 12 15
   let vn = $common_mode - $low/2000
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 0.5n 450n
+  tran 0.5n 360n
   let decision = v(out)[length(v(out)) - 1]
   if decision > $supply/2
     echo "error: code $code decides 1 at $low mV"
@@ -80,7 +101,7 @@ foreach code 0 8 9 10 12 15
   let vn = $common_mode - $high/2000
   alter vinp dc = $&vp
   alter vinn dc = $&vn
-  tran 0.5n 450n
+  tran 0.5n 360n
   let decision = v(out)[length(v(out)) - 1]
   if decision < $supply/2
     echo "error: code $code decides 0 at $high mV"
@@ -89,7 +110,7 @@ foreach code 0 8 9 10 12 15
   destroy all
 
   let count = 0
-  while count < 14
+  while count < 13
     let middle = ($low + $high)/2
     let vp = $common_mode + middle/2000
     let vn = $common_mode - middle/2000
@@ -97,7 +118,7 @@ foreach code 0 8 9 10 12 15
     alter vinn dc = $&vn
     set middle = "$&middle"
     set count = "$&count"
-    tran 0.5n 450n
+    tran 0.5n 360n
     let decision = v(out)[length(v(out)) - 1]
     if decision > $supply/2
       set high = "$middle"

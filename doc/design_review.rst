@@ -116,13 +116,13 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
    * - R11
      - The whole modulator took 35 s of CPU a clock (1570 MOS, 611 timepoints, 4.1 iterations each), about 20 CPU-hours for CI.
      - blocking
-     - 965 MOS: the phase generator is hand-written transistor logic with single-ramp delays (109 MOS against 517 in kit cells), the tap selection is decoded by series switches straight from the set-reset latches' complementary outputs (144 MOS against 292), one clock inverter drives the whole flash, and the injection switches and decode are single devices where the node allows (76 MOS). The whole-modulator decks take a 5 ns maximum step and factor the matrix with KLU (12.4 s against 15.6 s a converting clock, 566 timepoints and 3.56 iterations each, make cpu at tt). Not met: a clock still costs more than the 10 s that eight runs at once allow.
+     - 911 MOS: the phase generator is hand-written transistor logic with single-ramp delays (109 MOS against 517 in kit cells), the tap selection is decoded by series switches straight from the set-reset latches' complementary outputs (144 MOS against 292), one clock inverter drives the whole flash, the comparator's set-reset latch is six devices, and the injection switches and decode are single devices where the node allows (76 MOS). The decks take a 5 ns maximum step and factor the matrix with KLU. ``make cpu`` at tt: 738 timepoints and 3.45 iterations a converting clock, 9.95 s a clock with about 15 other simulations on the 8 cores. Not met: CI runs longer than 60 minutes, because every bench now needs ``trtol=0.5`` (R12) and the 90 trim samples take about 5 minutes each.
      - ``make cpu`` (MOS count, timepoints a clock, iterations a timepoint, seconds a clock, in the README's CPU table); CI's own wall time.
    * - R12
      - ngspice stopped at ss_cold in power-down (NaN operating point) and at the enable edge.
      - blocking
-     - The gated supply is pulled to VSS in power-down, the bias core sits behind a PMOS header with every core node held at VSS, and every integrator and injection plate has a keeper in power-down. One simulator option is added, `trtol=1`, after the converting stops were traced to a NaN in a single Newton iterate (doc/design_notes.md); the power-down figure with it comes from CI's powerdown run of this revision. Converting runs still stop on some clock edges after about 100 clocks, which is open.
-     - Every whole-modulator bench at every corner it names; ``bias_startup``, ``ota_start`` and ``integrator_settle`` run to their ends at every corner, and at tt with reltol 5e-3 and with trapezoidal integration.
+     - The gated supply is pulled to VSS in power-down, the bias core sits behind a PMOS header with every core node held at VSS, and every integrator and injection plate has a keeper in power-down. The later converting stops had two causes (doc/design_notes.md). The pulse clock source rounded its period start below the period at the 98th, 108th and 125th edges and skipped a breakpoint; the clock is now a PWL source whose period starts in the middle of the high phase. And a single Newton solve that fails ends a run, because the retry starts from the failed iterate; the simulator option `trtol=0.5` keeps the steps short enough at every edge.
+     - Every whole-modulator bench at every corner it names (CI); ``bias_startup``, ``ota_start`` and ``integrator_settle`` run to their ends at every corner.
    * - R13
      - The second OTA's phase-2 loop bandwidth (3.9 to 6.6 MHz) left V2 unsettled when the flash latched, and the loop overloaded.
      - blocking
@@ -131,13 +131,13 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
    * - R14
      - The trim step follows the input pair's overdrive (4.9 to 5.8 mV at tt, 7.1 to 9.9 mV at ff_hot).
      - major
-     - Not fixed. Two redesign rounds tried MIM and MOS trim units on the branch nodes and several tail and input sizings; the largest step stayed 2.1 to 2.6 times the smallest over corners and taps (doc/design_notes.md).
-     - ``trim_range`` prints ``step0_mv`` to ``step3_mv``; rows ``trim_span`` and ``trim_error`` in signoff/pending.
+     - Not fixed. The slice now trims with gate-on-bit NMOS capacitors on one branch node against a balance device on the other, behind 3.5 um MIM capacitors on both branch nodes, which narrowed the spread but still follows the input pair's current over its transconductance: 3.1 to 3.6 mV a step at ss_cold, 4.5 to 5.0 mV at tt and 5.4 to 5.9 mV at ff_hot on the extracted slice (comparator.toml's ``trim_range``, comparator 9's taps). Three redesign rounds are recorded in doc/design_notes.md.
+     - ``trim_range`` prints ``step0_mv`` to ``step3_mv``; rows ``trim_span``, ``trim_error`` and ``slice_trim_span`` in signoff/pending.
    * - R15
      - Comparator 0 sat more than 100 mV from its tap in 3 of 30 samples.
      - major
-     - Mechanism found, not fixed: the tail edge kicks the taps through their source impedance (the string holds the charge for 3 to 4 ns), which moves comparators 0 and 17 by +65 to +70 and -48 to -60 mV with no mismatch; a slow tail removes it but decides in 20 ns.
-     - Rows ``offset_sigma`` and ``trim_error`` in signoff/pending.
+     - The tail edge kicked the taps through their source impedance (the string holds the charge for 3 to 4 ns), which moved comparators 0 and 17 by +65 to +70 and -48 to -60 mV with no mismatch. The reset is now released about 1 ns after the tail turns on, through a 40 um rhigh line from the comparator clock, so the input pairs turn on into held branch nodes and the kick has drained before the branches integrate. Comparator 0 then sits about 10 mV and comparator 17 about 2 mV from comparator 9's threshold at tt (slice harness, no mismatch). The 30-sample run with this slice is CI's.
+     - Rows ``offset_sigma`` and ``trim_error`` (30 samples at each corner).
    * - R16
      - Power-down current was 1.965 uA at ff_hot against 2 uA.
      - major

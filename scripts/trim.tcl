@@ -33,7 +33,7 @@ set drive_step 2.5
 set common_mode [expr {18.5 * $reference / 36.0}]
 set comparators {0 9 17}
 
-# Write the deck
+# Write the deck, with clkb from the flash's clock inverter at one slice's share of its width
 set deck [file join $::env(SIGNOFF_DIR) trim_bench.sp]
 set file [open $deck w]
 puts $file "trim bench of the comparator slice
@@ -51,10 +51,14 @@ vinp inp_src 0 $common_mode
 rinp inp_src inp 2k
 vinn inn_src 0 $common_mode
 rinn inn_src inn 2k
-vclk clk_src 0 pulse(0 $supply 10n 0.1n 0.1n 156.15n $period)
+vclk clk_src 0 pulse(0 $supply 10n 0.2n 0.2n 156.05n $period)
 rclk clk_src clk 100
-vclkb clkb_src 0 pulse($supply 0 10.05n 0.1n 0.1n 156.15n $period)
-rclkb clkb_src clkb 100"
+xckn clkb clk 0 0 sg13_lv_nmos w=0.17u l=0.13u
+xckp clkb clk vdd vdd sg13_lv_pmos w=0.33u l=0.13u
+* Hold the time step to 25 ps for 15 ns after each rising edge.
+* With 0.5 ns steps, gear integration held the latch at its metastable point for the whole cycle.
+vfine fine 0 pwl(0 0 [trim_search::breakpoints 9.8e-9 15e-9 2.5e-11] $period 0) r=0
+rfine fine 0 1k"
 foreach bit {0 1 2 3} {
     puts $file "vtrim$bit trim${bit}_src 0 0\nrtrim$bit trim${bit}_src trim$bit 1k"
 }
@@ -94,7 +98,8 @@ proc command {lines} {
     return $answer
 }
 
-command "set num_threads=1"
+# Tighten the tolerance: the tail node floats in reset, and at reltol=1e-3 it stopped ngspice with "timestep too small"
+command "set num_threads=1\noption reltol=1e-4"
 
 # Put a comparator's taps on the slice through the divider's source impedance
 proc set_taps {comparator} {
@@ -126,11 +131,11 @@ proc decisions {input clocks} {
     global period supply common_mode
     set positive [expr {$common_mode + $input / 2000.0}]
     set negative [expr {$common_mode - $input / 2000.0}]
-    set stop [expr {10e-9 + $clocks * $period + 120e-9}]
+    set stop [expr {10e-9 + $clocks * $period + 40e-9}]
     set lines [list "alter vinp dc = $positive" "alter vinn dc = $negative" \
                    "tran 0.5n $stop"]
     for {set clock 1} {$clock <= $clocks} {incr clock} {
-        set time [expr {10e-9 + $clock * $period + 110e-9}]
+        set time [expr {10e-9 + $clock * $period + 30e-9}]
         lappend lines "meas tran decision$clock find v(out) at=$time"
     }
     lappend lines "destroy all"
@@ -159,7 +164,7 @@ proc tester {drive code} {
 }
 
 proc threshold {tap} {
-    return [trim_search::crossing trial [expr {$tap - 100.0}] [expr {$tap + 100.0}] 12]
+    return [trim_search::crossing trial [expr {$tap - 100.0}] [expr {$tap + 100.0}] 11]
 }
 
 if {[catch {

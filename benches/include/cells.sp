@@ -6,5 +6,3 @@
 .include $ROOT/spice/injection.sp
 .include $ROOT/spice/flash.sp
 
-* Factor the matrix with KLU: a converting clock took 12.4 s against 15.6 s with the default solver (make cpu, tt)
-.option klu

@@ -55,12 +55,12 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## Results
 
-Every figure below is a schematic figure (only the comparator slice is drawn, and the modulator still simulates its schematic) from `signoff sim signoff/palisade.toml BENCH` runs of this revision; the real-number model is not built, so there is no model figure yet. Unmet rows are listed with their reasons in `signoff/pending`, which CI prints.
+Every figure below is a schematic figure (only the comparator slice is drawn, and the modulator still simulates its schematic) unless its run names the extracted slice; the real-number model is not built, so there is no model figure yet. Unmet rows are listed with their reasons in `signoff/pending`, which CI prints.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| SNDR at -4 dBFS, transistors | >= 72 dB | stops at 30.6 us | | | tran_sndr |
-| DC transfer error, vin_fs -0.5 / 0 / 0.5 | <= 1 %FS | 0.347 % / stops / stops | stops | stops | dc_transfer |
+| SNDR at -4 dBFS, transistors | >= 72 dB | 67.4 dB | | | tran_sndr |
+| DC transfer error, vin_fs -0.5 / 0 / 0.5 | <= 1 %FS | 0.434 / 0.087 / 0.174 % | 2.26 / 0 / 2.00 % | 0.174 / 0.087 / 0.347 % | dc_transfer |
 | wake-up time | <= 3 us | 4.43 us | stops at 1.59 us | 6.61 us | wakeup |
 | active power | <= 300 uW | 211.0 uW | | | power |
 | bias start-up | <= 1 us | 0.317 us | 0.411 us | 0.274 us | bias_startup |
@@ -77,9 +77,11 @@ Every figure below is a schematic figure (only the comparator slice is drawn, an
 | phase non-overlap | >= 5 ns | 9.7 ns | 19.1 ns | 6.5 ns | phase_gen |
 | loop release after EN | >= 1.3 us | 1.72 us | 1.73 us | 1.57 us | phase_gen |
 | held injection error / droop | <= 25 % / 0.5 mV | 4.2 % / 0.0001 mV | 9.6 % / 0.0000 mV | 1.0 % / 0.026 mV | injection_hold |
-| trim span and step | >= 30 mV, 4.3 to 5.7 mV | stops | | | trim_range |
+| trim span, extracted slice | >= 30 mV | 30.7 mV | 21.5 mV | 36.8 mV | trim_range (comparator.toml) |
+| trim step, extracted slice | 4.3 to 5.7 mV | 4.50 to 4.98 mV | 3.14 to 3.56 mV | 5.40 to 5.88 mV | trim_range (comparator.toml) |
+| pre-trim offset sigma, comparator 9, 30 samples | <= 10 mV | 6.30 mV | 4.18 mV | 8.32 mV | trim's offset search alone |
 
-"stops" means that ngspice ends the bench with "timestep too small" before a figure is printed (doc/design_notes.md, "A NaN in one Newton iterate stopped every converting run" and "Converting runs still stop at a clock edge"). The wake-up time at tt is the clock after which both integrators' updates follow the loop equations replayed from the run's own DOUT; it misses because the second integrator's update strays 0.0028 of full scale from its equation at the 12th clock after EN, against 0.0023 allowed. The ss_cold and ff_hot whole-modulator figures come from CI's run of this revision. The power-down current at ff_hot is split as logic 0.483 uA, integrator 1 0.052 uA, integrator 2 0.041 uA, injection 0.047 uA and bias 0.002 uA. The delayed injection capacitors draw 280 to 369 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
+The nine DC runs and the tt spectrum run of this revision reach their ends (doc/design_notes.md, "Converting runs stopped on the 98th clock edge" and "One failed Newton solve ends a run"). The SNDR and DC figures come from `signoff sim` runs of this revision; the wake-up, power and the other whole-modulator figures are those of the previous revision's CI until this revision's CI run is recorded here. The offset sigma comes from the trim bench's offset search at comparator 9 run alone over the 30 fixed-seed samples of each corner, outside CI. The wake-up time at tt is the clock after which both integrators' updates follow the loop equations replayed from the run's own DOUT; in the previous revision it missed because the second integrator's update strayed 0.0028 of full scale from its equation at the 12th clock after EN, against 0.0023 allowed. The power-down current at ff_hot is split as logic 0.483 uA, integrator 1 0.052 uA, integrator 2 0.041 uA, injection 0.047 uA and bias 0.002 uA. The delayed injection capacitors draw 280 to 369 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
 
 The leakage figures behind the power-down design are in doc/leakage.md, the design review's findings and their coverage in doc/design_review.rst, and the failures met while designing in doc/design_notes.md.
 
@@ -103,26 +105,26 @@ make test
 
 ## Comparator layout
 
-The comparator slice is drawn by `layout/comparator.tcl` with the kit's Magic device generators and two kit NOR gates, and the same script stacks eighteen slices into the flash column, every other one flipped so that like rails meet. `make build` writes both into `build/layout/`, and `make layout-figure` redraws `doc/comparator_layout.png` from them. The devices are one line each at the top of the script, so a new sizing is a small edit there. `signoff/comparator.toml` judges both cells.
+The comparator slice is drawn by `layout/comparator.tcl` with the kit's Magic device generators alone, and the same script stacks eighteen slices into the flash column, every other one flipped so that like rails meet. `make build` writes both into `build/layout/`, each in its own Magic run, and `make layout-figure` redraws `doc/comparator_layout.png` from them. The devices are one line each at the top of the script, and the rows are placed from those sizes, so a new sizing is a one-line edit there. `signoff/comparator.toml` judges both cells.
 
 | cell | size | DRC | LVS |
 |---|---|---|---|
-| comparator | 23.6 x 15.74 um | no violation | 27 devices, 14 ports match |
-| comparator_array | 32.6 x 284 um | no violation | 486 devices, 132 ports match |
+| comparator | 23.3 x 22.2 um | no violation | 28 devices, 14 ports match |
+| comparator_array | 32.3 x 400.4 um | no violation | 504 devices, 132 ports match |
 
-Inside the slice the four input devices and two dummies share one common-centroid row, and the cross-coupled pairs, the reset devices and the trim capacitors are drawn as mirror images. In the column the supplies, V2, the clocks and the eighteen tap lines run vertically on Metal4, and each slice's four trim bits and two outputs leave on Metal3 on the right.
+Inside the slice the four input devices and two dummies share one common-centroid row, and the cross-coupled pairs, the reset devices, the trim units and their balance device, and the branch capacitors are drawn as mirror images, so dl and dr, and ol and or, carry the same wiring. The branch and tail capacitors sit on Metal5 and TopMetal1 over the trim row, and the reset delay line runs below it. In the column the supplies, V2, the clocks and the eighteen tap lines run vertically on Metal4, and each slice's four trim bits and two outputs leave on Metal3 on the right.
 
 ## CPU
 
-`make cpu` runs the whole modulator from EN to release and then 10 converting clocks at tt, and prints the MOS count, timepoints a clock, iterations a timepoint and seconds a clock of the converting clocks. The modulator has 965 MOS (flash 502, dac_select 144, phase_gen 109, injection 76, the two integrators with their OTAs 119, bias 14, divider 1). Every bench runs with `trtol=1` (doc/design_notes.md), and the whole-modulator decks factor the matrix with KLU. The figures below are from `make cpu` runs of this revision with three to seven other simulations sharing the 8 cores.
+`make cpu` runs the whole modulator from EN to release and then 10 converting clocks at tt, and prints the MOS count, timepoints a clock, iterations a timepoint and seconds a clock of the converting clocks. The modulator has 911 MOS (flash 448, dac_select 144, phase_gen 109, injection 76, the two integrators with their OTAs 119, bias 14, divider 1). Every bench runs with `trtol=0.5` and factors its matrix with KLU, both as simulator options in signoff/palisade.toml (doc/design_notes.md, "One failed Newton solve ends a run" and "The solver option never reached ngspice").
 
 | run | clocks | timepoints a clock | iterations a timepoint | seconds a clock |
 |---|---|---|---|---|
-| make cpu, converting, tt | 10 | 566 | 3.56 | 12.4 |
-| the same deck with ngspice's default solver | 10 | 566 | 3.56 | 15.6 |
-| tran_sndr, tt, KLU, nine simulations on 8 cores, to its stop at 30.6 us | 98 | 560 | 7.1 | 27 |
+| make cpu, converting, tt, this revision, about 15 other simulations on the 8 cores | 10 | 738 | 3.45 | 9.95 |
+| the timing deck with `trtol=1` and KLU, previous comparator, 4 to 6 other simulations | 10 | 569 | 3.55 | 9.3 |
+| the same deck with `trtol=1` and the default solver | 10 | 569 | 3.56 | 13.0 |
 
-A converting clock still costs more than the 10 s that eight runs at once allow, so the long whole-modulator benches set their minutes from these figures (tran_sndr 100, dc_transfer 50, test_mode 30, the others 20). CI's own wall time is given with the closing run of each revision below.
+A converting clock costs about 10 s at `trtol=0.5`, and CI runs about 1900 whole-modulator clocks besides 90 trim samples of about 5 minutes each, so CI takes longer than the 60 minutes it is meant to fit in. The long whole-modulator benches set their minutes from these figures (tran_sndr 150, dc_transfer 80, test_mode 40, wakeup 30, the others 20). CI's own wall time is given with the closing run of each revision below.
 
 | CI run | wall time on 8 cores | verdict |
 |---|---|---|

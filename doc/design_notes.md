@@ -54,7 +54,7 @@ The first flash netlist gave the test switches their gate and source swapped, so
 
 ### Trim step spread over the corners
 
-A capacitive trim on the StrongARM's internal nodes shifts the threshold by a fraction of the input pair's overdrive, which grows from ss_cold to ff_hot, so the step varied from 2.45 to 8.01 mV against the 4.3 to 5.7 mV window (trim_range, first cut). A kicked-gate trim tried on the way reached 4.4 mV a step at ss_cold but stalled ngspice at ff_hot. The comparator now in place keeps a capacitive trim, whose step is 4.9 to 5.8 mV at tt and 7.1 to 9.9 mV at ff_hot (trim_range), so the step stays outside its window and is listed in signoff/pending.
+A capacitive trim on the StrongARM's internal nodes shifts the threshold by a fraction of the input pair's overdrive, which grows from ss_cold to ff_hot, so the step varied from 2.45 to 8.01 mV against the 4.3 to 5.7 mV window (trim_range, first cut). A kicked-gate trim tried on the way reached 4.4 mV a step at ss_cold but stalled ngspice at ff_hot. The second cut kept a capacitive trim, whose step was 4.9 to 5.8 mV at tt and 7.1 to 9.9 mV at ff_hot. The third cut (below, "Trim step follows the input pair") gives comparator 9 steps of 4.1 to 4.8 mV at ss_cold, 5.3 to 6.4 mV at tt and 6.1 to 7.0 mV at ff_hot (trim_range), still outside the window, and the upper codes compress, so th15 - th8 is 27.1 mV at ss_cold against the 30 mV row.
 
 ## Amplifiers and bias
 
@@ -118,9 +118,17 @@ Even with short delay stages the whole modulator stopped while converting (5.79 
 
 A tighter truncation tolerance keeps the steps short on every edge, so the iterates stay close. `trtol=3` moved the stops to 6.7 and 8.1 us. `trtol=1` ran 29 clocks to the end in every variant tried, with 3.4 iterations a timepoint instead of 8.9, because far fewer timepoints are rejected. `trtol=1` is now a simulator option of every bench in signoff/palisade.toml. Its cost is more timepoints at every edge, so each stage in series after an edge now costs more. The phase generator's early lead and non-overlap are therefore single slow ramps (0.3 um / 0.45 um inverters into 12 um and 31 um MIM squares), which cut the timepoints by 13% and the phase generator to 109 MOS, with non-overlap 6.5, 9.7 and 19.1 ns and early lead 1.3 to 5.0 ns at ff_hot, tt and ss_cold (phase_gen). The starved and RC delay stops above were probably the same failure.
 
-### Converting runs still stop at a clock edge
+### Converting runs stopped on the 98th clock edge
 
-With `trtol=1` the tt spectrum run still stopped with "timestep too small" at 30.625 us, exactly on the 98th rising clock edge, after 7.1 iterations a timepoint on average against 3.6 in the 10 converting clocks of `make cpu` (tran_sndr, tt). The rising edge fires the flash, and with a tone some comparator always sits within a fraction of a millivolt of its threshold. The trim_range bench stops the same way at the comparator tail with 0.35 mV across the input (doc/crossings.md). A latch near its balance point has a negative conductance that cancels C/h when the step h comes near its regeneration time constant, so the Newton matrix is nearly singular there, and an iterate without limiting can run into the model's NaN. This is the likely mechanism but it is not proven, and it is not fixed. Shorter steps made the stops rarer (`trtol` 7, 3 and 1 gave stops after about 5, 20 and 98 clocks). In CI's run of this revision four different decks (the spectrum, and DC inputs of 0 at tt and of -0.5 and 0 at ff_hot) stopped at the same instant, 30.625 us, although their inputs and corners differ, so the clock's 98th edge itself, and not only the state of a latch, takes part. A pulse source driving an RC load or two kit inverters with the same options ran past it without a stop, so the cause is not found. At ss_cold the whole-modulator runs stop earlier, 1.3 to 1.9 us after start, before release.
+With `trtol=1` the tt spectrum run stopped with "timestep too small" at 30.625 us, exactly on the 98th rising clock edge, and CI's DC runs of three other inputs and corners stopped at the same instant or at 33.75 and 39.0625 us, the 108th and 125th edges. A run that enabled the modulator at 28 us instead of 0.2 us stopped at 30.625 us as well, so the time, and not the state of the loop, decided it. ngspice's pulse source finds its place in the period as time minus period times floor(time / period). At these three edges time / period evaluates to just below the whole number (97.99999999999999 for the 98th), so the source takes the edge for the end of the previous period, requests a breakpoint one rounding step ahead instead of at the end of its rising ramp, and the first step after the edge is no longer bounded by the ramp. A few lines of Python that repeat the source's arithmetic give exactly the 98th, 108th and 125th edges as the first three in the record. The 100-clock runs did not reach the next ones (196, 198, 199).
+
+The whole-modulator decks now make the clock with a repeating PWL source whose period starts in the middle of the high phase (`td` of a quarter period), so the rounding can only fall where nothing switches. With this clock and the late enable, the run converted past 30.625 us to its end. The pulse source with its period starting at the falling edge also ran past it, but would move the hazard to the falling edges.
+
+### One failed Newton solve ends a run
+
+With the clock repaired, the whole-modulator runs still stopped at ss_cold during the start (1.28 us into the DC run at 0 input, 0.97 us with the PWL clock), always about 29 ns after a rising edge, where the non-overlap ramp flips the phase-1 line drivers. At tt the modulator with the redesigned comparator stopped 3 ns after the 13th rising edge of the spectrum run. ngspice's OSDI devices start each Newton solve from the last iterate, not from a prediction, and after a solve fails (this ngspice allows at least 100 iterations) the retry at an eighth of the step starts from the failed iterate. That iterate lies far outside the circuit's range (the divider's resistor model warns about the voltage across it), so every retry fails down to the minimum step. One solve that does not converge the first time therefore ends the run, and the steps at every sharp event must be short enough for Newton to converge at once.
+
+At ss_cold a maximum step of 2 ns stopped at 0.65 us, `trtol=0.7` at 2.53 us and `chgtol=1e-15` passed the first stop only. `trtol=0.5` ran the ss_cold start and the tt spectrum run's first 48 clocks without a stop, and it is now the simulator option of every bench. It costs 718 timepoints a converting clock against 569 and 11.7 s against 9.3 s (timing deck, tt, KLU, outside signoff). `rshunt`, a larger iteration limit and ideal resistors in place of the kit's did not remove the stops.
 
 ### Phase generator bench counted one edge twice
 
@@ -154,25 +162,67 @@ The first drawing of the comparator slice gave each net its own Metal3 track in 
 
 On the extracted slice the trim step at ss_cold is 2.1 to 2.3 mV, a span of 16.6 mV against 30 mV (trim_range). The 0.3 um MOS units are small against the 9 to 10 fF of wiring on each branch node, which the schematic does not carry. Not fixed: the trim units need sizing against the extracted branch load. Listed in signoff/pending.
 
+The slice redrawn for the MOS trim units of the third cut (below) carries 7.6 and 7.7 fF of wiring on dl and dr. On it trim_range reads a span of 21.5 mV at ss_cold (steps of 3.1 to 3.6 mV), 30.7 mV at tt and 36.8 mV at ff_hot. A copy of the ss_cold deck with the wiring on dl and dr removed, and the trim row given the schematic's junction areas, reads 26.3 mV, close to the schematic's 27.1 mV. The wiring costs about a tenth of the span and the extracted junction areas another tenth, but ss_cold misses 30 mV even without them. Not fixed: the trim units need sizing for ss_cold. Listed in signoff/pending.
+
+### Folded rhigh open at one end
+
+Asked for a two-segment snake, the kit's Magic rhigh generator left 0.13 um of poly missing between one contact head and the resistor body. The drawn delay line then failed Rhi.a, Rhi.d and Rhi.f, and LVS found no resistor. The delay line is now two straight 20 um segments joined by Metal2 at their far ends, which LVS merges into the 40 um of the netlist.
+
+### rhigh lost its implants in the column
+
+Magic writes rhigh without the EXTBlock and nSD layers that the kit's rules and Magic's own GDS reader need, so the layout script writes those two layers into a small GDS cell of its own and reads it back with `gds readonly`. The slice then matched but the column did not, because a second `gds write` in one Magic session left the rhigh cell without its pSD. Each GDS file is now drawn in its own Magic run (DRAW=slice and DRAW=array in the Makefile).
+
+### Small MIM drawn without a contact
+
+With its default 0.2 um contact surround, the kit's cap_cmim generator draws no Vmim in a MIM under 1.54 um, so the 1.5 um tail capacitor's top plate would float. The layout passes a 0.18 um surround, which leaves one Vmim inside the kit's enclosure rules.
+
+### TopMetal1 too close across flipped slices
+
+The MIM top plates of two slices that share a vss rail came 1.6 um apart against the 1.64 um of TM1.b. The capacitors now keep their TopMetal1 0.85 um from the slice edge.
+
+### Branch wiring of the redrawn slice
+
+The first drawing of the slice with MOS trim units carried 8.5 and 8.7 fF of wiring on dl and dr, 2.8 fF of it to tail. The Metal2 stubs of the common-centroid row alternate dl, tail and dr, and the dl stubs ran 2.5 um beside the tail stubs down to a tail track placed under the dl track. The tail track now runs next to the pmos row, so its stubs are short, and the dl, dr, ol and or tracks keep 1 um from every neighbour but their partner. That gave 7.6 and 7.7 fF on dl and dr. ol and or had differed by 1.4 fF because ol ran beside the rst track, and the same spacing brought them to 8.70 and 8.75 fF.
+
+### Junction areas of the extracted trim row
+
+In the extracted slice Magic gives one trim device per branch node the whole diffusion of that node (as=9.17p ps=69.08u in the netlist) and as = 0 to the other trim devices, whose source and drain are both the branch node. The kit's model replaces as = 0 with its default areas, so the extracted trim row carries about 12.5 square microns of junction on each branch node, against about 4 in the schematic. trim_range at ss_cold on the extracted slice read a span of 21.5 mV. The same deck with the trim devices given the schematic's areas read 23.8 mV. Not fixed, because the extraction belongs to signoff.
+
 ### Decisions that are not monotonic near the threshold
 
 A sweep in 2.5 mV steps at code 8 and tt on the extracted slice decides 1 from +2.5 to +10 mV, 0 from +12.5 to +17.5 mV and 1 from +20 mV on; the schematic flips back once between +17.5 and +20 mV. The bisection of trim_range then reads a first step of 23 to 26 mV at tt and ff_hot, and its spans there (37.7 and 54.8 mV) are not trustworthy. Not fixed; it belongs with the tail and trim redesign. Listed in signoff/pending.
 
 ### Comparator offsets at the end taps
 
-A 3 um / 0.13 um PMOS tail decided within 0.5 ns of its own edge, and comparators 0 and 17 sat +65 to +70 and -48 to -60 mV from their taps with no mismatch, which read as outliers of the sigma row. The gates take the tail edge's kick through unequal source impedances (the tap string holds the kick charge for 3 to 4 ns), and the threshold also depends on the previous decision. A 0.3 um / 2 um tail brought the end comparators within 7 mV but decided in 20 ns. Not fixed yet; listed in signoff/pending.
+A 3 um / 0.13 um PMOS tail decided within 0.5 ns of its own edge, and comparators 0 and 17 sat +65 to +70 and -48 to -60 mV from their taps with no mismatch, which read as outliers of the sigma row. The gates take the tail edge's kick through unequal source impedances (the tap string holds the kick charge for 3 to 4 ns), and the threshold also depends on the previous decision. A 0.3 um / 2 um tail brought the end comparators within 7 mV but decided in 20 ns.
+
+With the tap impedance made equal to V2's (2 kohm) the same slice sat within 1.5 mV of comparator 0's tap, which confirmed the mechanism. Dummy PMOS on each input gate, switched by clkb to cancel the channel charge, took the offset only from 59 to 33 mV, because their charge moves at another moment of the edge than the input pair's, and they cost four devices. The slice now releases its reset through a 40 um rhigh line from clkb, so the input pair turns on into the held branch nodes and the kick has drained before the branches integrate. Comparator 0 then sits about 10 mV and comparator 17 about 2 mV from comparator 9's threshold at tt, and a decision takes 6.4 ns at ss_cold (harness on the slice, 2 mV overdrive). The slow release made the reset devices' mismatch an offset, so the dl and dr resets are now 1 um / 0.5 um.
 
 ### Trim step follows the input pair
 
-A capacitor on a StrongARM branch node shifts the threshold by (dC/C)(I/gm). Eight sizings (tail strength, 2 to 8 um inputs, MIM or MOS units) all left the largest step 2.1 to 2.6 times the smallest over corners and the taps of comparators 0, 9 and 17, against the 1.33 that the 4.3 to 5.7 mV window allows. Not fixed yet; listed in signoff/pending.
+A capacitor on a StrongARM branch node shifts the threshold by (dC/C)(I/gm). Eight sizings (tail strength, 2 to 8 um inputs, MIM or MOS units) all left the largest step 2.1 to 2.6 times the smallest over corners and the taps of comparators 0, 9 and 17, against the 1.33 that the 4.3 to 5.7 mV window allows.
 
-### Comparator tail stall with a sharp clock
+Part of that spread came from the units themselves. A MOS capacitor with its gate on the branch node only inverts once the node passes the threshold voltage, so it counts for more at ff_hot. The units are now NMOS with the gate on the trim bit and the channel on the branch node, inverted over the whole integration, 0.6 um long so that their threshold stays low at ss_cold, on a 3.5 um MIM on each branch. Inputs pushed toward weak inversion (8 um / 0.3 um under a weak tail) made the corner spread worse (1.62 for comparator 0 between ss_cold and ff_hot), trim on the latch outputs worse still (2.3). An NMOS load with its gate on the branch node, which inverts earlier at ff_hot, cut comparator 0's spread from 1.65 to 1.51 but costs two devices over the budget. The step still follows the input pair's I/gm, which grows from ss_cold to ff_hot and from comparator 9 to the end comparators. Not fixed.
 
-With clkb driven straight from a source (0.1 to 0.2 ns edges), ngspice stops at the comparator's tail node when the branch nodes have charged to within a few mV of the tail before the latch regenerates, so the input pair carries almost no current during the fastest part of regeneration. Inside the flash, clocked through its own inverter, 18 comparators ran 20 clocks at every corner without a stop. The trim_range bench still drives clkb straight and stops; listed in signoff/pending.
+### Comparator tail stall
+
+With clkb driven straight from a source (0.1 to 0.2 ns edges), ngspice stopped at the comparator's tail node. The trim and trim_range benches now drive clkb through the flash's clock inverter, scaled to one slice's share of its width. The new slice still stopped trim_range at tt 6 ns into a run, before any edge, with the tail floating in reset between off devices. A 3.4 fF MIM on the tail removed the stop.
+
+### Offset sigma of the slice
+
+Six to eight fixed-seed mismatch samples of comparator 9 at tt gave an offset sigma of about 12.5 mV for the first cut's slice and about 13 mV for the new one (harness on the slice), against 7 mV by design and the 10 mV row. Four times the input pair's area moved two samples by only 3 mV. Switching off the reset devices' mismatch brought the sigma to about 7 mV, so the slow reset release is a main contributor. The trim bench's offset search at comparator 9 on the final slice, run alone over the 30 fixed-seed samples of each corner, read 6.30 mV at tt, 4.18 mV at ss_cold and 8.32 mV at ff_hot (schematic), so the harness, with its own source impedances, reads high.
+
+### Latch held at its metastable point by long time steps
+
+Threshold searches on the slice with a 0.5 ns maximum step gave thresholds that were not monotonic in the trim code. The waveforms showed both latch outputs sitting at 0.6 V for the whole cycle: gear integration with steps far longer than the latch's regeneration time damps the unstable mode, so the simulated latch never decides. With 10 ps steps the same trials decided within 2 ns. The slice benches now hold the step to 25 ps for 15 ns after each rising clock edge with a breakpoint source; 10 ps and 25 ps gave the same threshold, a 6 ns window did not (the ss_cold decision takes up to 8 ns with its output latch). Any deck that reads a comparator decision needs the same care.
 
 ### Whole modulator too slow to simulate
 
 The first assembly had 2216 MOS (dac_select 788, phase_gen 625) and ran at about 50 s a clock. The injection scheme above removed the register and the second selection, dac_select shrank to 292 MOS, and the phase generator lost its loaded delay chains.
+
+### The solver option never reached ngspice
+
+The whole-modulator decks asked for KLU with an `.option klu` line in their shared include, but the logs of every run said "Using SPARSE 1.3": the line came after the simulator options that signoff writes at the top of the deck, and ngspice kept its default solver. The earlier comparison of the two solvers in the README therefore compared two runs of the same solver. KLU is now one of the simulator options in signoff/palisade.toml, where it takes effect. On the timing deck at tt it cut the start from 100.7 s to 74.6 s and a converting clock from 13.0 s to 9.3 s, with the same timepoints and iterations.
 
 ### Divider string open, then powered taps in power-down
 
