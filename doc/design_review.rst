@@ -116,7 +116,7 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
    * - R11
      - The whole modulator took 35 s of CPU a clock (1570 MOS, 611 timepoints, 4.1 iterations each), about 20 CPU-hours for CI.
      - blocking
-     - 911 MOS: the phase generator is hand-written transistor logic with single-ramp delays (109 MOS against 517 in kit cells), the tap selection is decoded by series switches straight from the set-reset latches' complementary outputs (144 MOS against 292), one clock inverter drives the whole flash, the comparator's set-reset latch is six devices, and the injection switches and decode are single devices where the node allows (76 MOS). The decks take a 5 ns maximum step and factor the matrix with KLU. ``make cpu`` at tt: 738 timepoints and 3.45 iterations a converting clock, 9.95 s a clock with about 15 other simulations on the 8 cores. Not met: CI runs longer than 60 minutes, because every bench now needs ``trtol=0.5`` (R12) and the 90 trim samples take about 5 minutes each.
+     - 911 MOS: the phase generator is hand-written transistor logic with single-ramp delays (109 MOS against 517 in kit cells), the tap selection is decoded by series switches straight from the set-reset latches' complementary outputs (144 MOS against 292), one clock inverter drives the whole flash, the comparator's set-reset latch is six devices, and the injection switches and decode are single devices where the node allows (76 MOS). The decks take a 5 ns maximum step and factor the matrix with KLU. ``make cpu`` at tt: 738 timepoints and 3.45 iterations a converting clock, 9.95 s a clock with about 15 other simulations on the 8 cores. Not met: CI ran 6763 s on 8 cores in its run of this revision, against 60 minutes, because every bench now needs ``trtol=0.5`` (R12) and the 90 trim samples take about 5 minutes each.
      - ``make cpu`` (MOS count, timepoints a clock, iterations a timepoint, seconds a clock, in the README's CPU table); CI's own wall time.
    * - R12
      - ngspice stopped at ss_cold in power-down (NaN operating point) and at the enable edge.
@@ -136,7 +136,7 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
    * - R15
      - Comparator 0 sat more than 100 mV from its tap in 3 of 30 samples.
      - major
-     - The tail edge kicked the taps through their source impedance (the string holds the charge for 3 to 4 ns), which moved comparators 0 and 17 by +65 to +70 and -48 to -60 mV with no mismatch. The reset is now released about 1 ns after the tail turns on, through a 40 um rhigh line from the comparator clock, so the input pairs turn on into held branch nodes and the kick has drained before the branches integrate. Comparator 0 then sits about 10 mV and comparator 17 about 2 mV from comparator 9's threshold at tt (slice harness, no mismatch). The 30-sample run with this slice is CI's.
+     - The tail edge kicked the taps through their source impedance (the string holds the charge for 3 to 4 ns), which moved comparators 0 and 17 by +65 to +70 and -48 to -60 mV with no mismatch. The reset is now released about 1 ns after the tail turns on, through a 40 um rhigh line from the comparator clock, so the input pairs turn on into held branch nodes and the kick has drained before the branches integrate. Comparator 0 then sits about 10 mV and comparator 17 about 2 mV from comparator 9's threshold at tt (slice harness, no mismatch). In CI's 30-sample runs every sample reached a figure: the offset sigma is 6.30, 4.18 and 8.32 mV at tt, ss_cold and ff_hot (met), and the error after trim is at most 5.52 mV, with 19 of 90 samples over 4 mV because of the trim step (R14).
      - Rows ``offset_sigma`` and ``trim_error`` (30 samples at each corner).
    * - R16
      - Power-down current was 1.965 uA at ff_hot against 2 uA.

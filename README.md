@@ -61,10 +61,11 @@ Every figure below is a schematic figure (only the comparator slice is drawn, an
 |---|---|---|---|---|---|
 | SNDR at -4 dBFS, transistors | >= 72 dB | 67.4 dB | | | tran_sndr |
 | DC transfer error, vin_fs -0.5 / 0 / 0.5 | <= 1 %FS | 0.434 / 0.087 / 0.174 % | 2.26 / 0 / 2.00 % | 0.174 / 0.087 / 0.347 % | dc_transfer |
-| wake-up time | <= 3 us | 4.43 us | stops at 1.59 us | 6.61 us | wakeup |
-| active power | <= 300 uW | 211.0 uW | | | power |
+| wake-up time | <= 3 us | 3.80 us | no settled clock in 28 | no settled clock in 28 | wakeup |
+| wake-up, EN at three clock phases | <= 3 us | 3.75 to 4.01 us | | | wakeup |
+| active power | <= 300 uW | 224.5 uW | | | power |
 | bias start-up | <= 1 us | 0.317 us | 0.411 us | 0.274 us | bias_startup |
-| power-down current | <= 2 uA | 0.019 uA | 0.008 uA | 0.624 uA | powerdown |
+| power-down current | <= 2 uA | 0.028 uA | 0.008 uA | 0.774 uA | powerdown |
 | pin current in power-down, worst pin | <= 10 nA | 0.058 nA | 0.0015 nA | 7.83 nA | powerdown |
 | phase margin, integrator 1 | >= 55 deg | 86.8 | 102.4 | 72.6 | ota_loop |
 | phase margin, integrator 2 | >= 55 deg | 63.8 | 74.2 | 58.8 | ota_loop |
@@ -77,11 +78,15 @@ Every figure below is a schematic figure (only the comparator slice is drawn, an
 | phase non-overlap | >= 5 ns | 9.7 ns | 19.1 ns | 6.5 ns | phase_gen |
 | loop release after EN | >= 1.3 us | 1.72 us | 1.73 us | 1.57 us | phase_gen |
 | held injection error / droop | <= 25 % / 0.5 mV | 4.2 % / 0.0001 mV | 9.6 % / 0.0000 mV | 1.0 % / 0.026 mV | injection_hold |
+| trim span, schematic slice | >= 30 mV | 37.3 mV | 27.1 mV | 43.2 mV | trim_range |
+| trim step, schematic slice | 4.3 to 5.7 mV | 5.41 to 6.37 mV | 4.06 to 4.77 mV | 6.33 to 7.10 mV | trim_range |
 | trim span, extracted slice | >= 30 mV | 30.7 mV | 21.5 mV | 36.8 mV | trim_range (comparator.toml) |
 | trim step, extracted slice | 4.3 to 5.7 mV | 4.50 to 4.98 mV | 3.14 to 3.56 mV | 5.40 to 5.88 mV | trim_range (comparator.toml) |
-| pre-trim offset sigma, comparator 9, 30 samples | <= 10 mV | 6.30 mV | 4.18 mV | 8.32 mV | trim's offset search alone |
+| pre-trim offset sigma, comparator 9, 30 samples | <= 10 mV | 6.30 mV | 4.18 mV | 8.32 mV | trim |
+| threshold error after trim, 30 samples | <= 4 mV | | | 5.52 mV worst | trim |
+| comparator 9's threshold in test mode | <= 11.1 mV | more than 9.7 mV above its tap | | | test_mode |
 
-The nine DC runs and the tt spectrum run of this revision reach their ends (doc/design_notes.md, "Converting runs stopped on the 98th clock edge" and "One failed Newton solve ends a run"). The SNDR and DC figures come from `signoff sim` runs of this revision; the wake-up, power and the other whole-modulator figures are those of the previous revision's CI until this revision's CI run is recorded here. The offset sigma comes from the trim bench's offset search at comparator 9 run alone over the 30 fixed-seed samples of each corner, outside CI. The wake-up time at tt is the clock after which both integrators' updates follow the loop equations replayed from the run's own DOUT; in the previous revision it missed because the second integrator's update strayed 0.0028 of full scale from its equation at the 12th clock after EN, against 0.0023 allowed. The power-down current at ff_hot is split as logic 0.483 uA, integrator 1 0.052 uA, integrator 2 0.041 uA, injection 0.047 uA and bias 0.002 uA. The delayed injection capacitors draw 280 to 369 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
+Every whole-modulator run of this revision reached its end at every corner in CI (doc/design_notes.md, "Converting runs stopped on the 98th clock edge" and "One failed Newton solve ends a run"). The figures come from CI's run of this revision, except the bias, OTA, settling, phase generator and injection rows, whose blocks did not change and whose figures are the previous revision's, and the extracted trim span, which comes from signoff/comparator.toml in the same CI run. A blank cell is a corner that the row does not name or that CI's table does not break out. The wake-up time is the clock after which both integrators' updates follow the loop equations replayed from the run's own DOUT; at ss_cold and ff_hot the replay finds no such clock within the 28 recorded, and in the previous revision the tt miss came from the second integrator's update straying 0.0028 of full scale from its equation at the 12th clock, against 0.0023 allowed. The power-down current at ff_hot is split as logic 0.483 uA, pins 0.151 uA, integrator 1 0.051 uA, integrator 2 0.033 uA, injection 0.047 uA, keeper 0.005 uA, divider 0.002 uA and bias 0.002 uA. The delayed injection capacitors draw 280 to 369 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
 
 The leakage figures behind the power-down design are in doc/leakage.md, the design review's findings and their coverage in doc/design_review.rst, and the failures met while designing in doc/design_notes.md.
 
@@ -129,4 +134,5 @@ A converting clock costs about 10 s at `trtol=0.5`, and CI runs about 1900 whole
 | CI run | wall time on 8 cores | verdict |
 |---|---|---|
 | `signoff run` of signoff/palisade.toml, previous revision, clean clone | 1485 s | SIGNOFF OPEN, whole-modulator runs stopping early |
-| `signoff run` of signoff/comparator.toml and signoff/palisade.toml, this revision, clean clone | 2899 s | SIGNOFF OPEN for both, every failing item pending |
+| `signoff run` of signoff/comparator.toml and signoff/palisade.toml, previous revision, clean clone | 2899 s | SIGNOFF OPEN for both, whole-modulator runs stopping early |
+| `signoff run` of signoff/comparator.toml and signoff/palisade.toml, this revision, clean clone | 6763 s | SIGNOFF OPEN for both, every failing item pending, every run to its end |

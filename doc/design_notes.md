@@ -34,6 +34,14 @@ Moving the feedforward bottom plate during the non-overlap (a switch gated by p1
 
 The injection_hold bench first measured only the drift of a held plate, so a capacitor storing the wrong level would have passed. It now alternates the error's sign every cycle and prints the held voltage against the applied error and the charge drawn from the virtual ground in each phase 2. Its first version moved V2 2 ns before the falling clock edge, while the sampling switches were still closed, which read as a 1200% error; V2 now moves 20 ns after the edge, as the second OTA's output does. The held value is read 60 ns after the falling edge: read at 20 ns it came before the park at ss_cold, where the non-overlap is 19 ns, and the park's step of 4.8 mV read as droop in CI. The remaining held error (1 to 10%) is the tap plate's move onto the common mode shared with the floating plate's parasitic capacitance, which the charge delivered at the dump already contains.
 
+### Spectrum short of the row at tt
+
+The first spectrum run to reach its end read 67.37 dB at tt against 72 dB (tran_sndr, CI). A Hann-window look at the same 256 decisions puts the second harmonic at -57 dBc and the third at -64 dBc. The DC runs show the same curvature: at tt the error is -0.434, 0.087 and 0.174 %FS at -0.5, 0 and 0.5 of full scale. Even-order distortion in a differential loop points to an asymmetry between its two halves, and the DAC taps use different switch types above and below mid-scale, but the cause is not traced yet.
+
+### Loop gain high at ss_cold
+
+At ss_cold the DC error is -2.26, 0 and +2.00 %FS at -0.5, 0 and 0.5 of full scale (dc_transfer, CI), a loop gain of about 1.045. A DAC charge that falls short at ss_cold would do this, because the loop then raises Y to balance the input. Not traced and not fixed.
+
 ## Comparator and flash
 
 ### Thresholds of the end comparators moved by a step
