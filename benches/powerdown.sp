@@ -16,11 +16,7 @@ vrefs vrefsrc 0 {vref}
 rref vrefsrc vrefn 10
 vdiv vrefn vref_div 0
 vkeep vrefn vref_ota 0
-* Repeat the clock from the middle of its high phase.
-* ngspice rounds the start of a repeating source's period below the period at some clocks (the 98th, 108th and 125th
-* of 312.5 ns) and then skips the breakpoint at the end of the edge, which stopped converting runs on those edges.
-vclk clks 0 pwl(0 {vdd} {period/4} {vdd} {period/4+100p} 0 {3*period/4} 0 {3*period/4+100p} {vdd} {period} {vdd}) r=0 td={period/4}
-rclk clks clk 200
+.include $ROOT/benches/include/clock.sp
 ren en 0 200
 vinp inps 0 0.4
 vinn inns 0 0.4

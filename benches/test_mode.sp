@@ -11,11 +11,7 @@ test_mode: whole modulator in trim mode, tester drive ramped across comparator 9
 vsup vdd 0 {vdd}
 vrefs vrefsrc 0 {vref}
 rref vrefsrc vref 10
-* Repeat the clock from the middle of its high phase.
-* ngspice rounds the start of a repeating source's period below the period at some clocks (the 98th, 108th and 125th
-* of 312.5 ns) and then skips the breakpoint at the end of the edge, which stopped converting runs on those edges.
-vclk clks 0 pwl(0 {vdd} {period/4} {vdd} {period/4+100p} 0 {3*period/4} 0 {3*period/4+100p} {vdd} {period} {vdd}) r=0 td={period/4}
-rclk clks clk 200
+.include $ROOT/benches/include/clock.sp
 ven ens 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
 ren ens en 200
 rrstl rstl vdd 1k
