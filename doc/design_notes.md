@@ -42,6 +42,10 @@ The first spectrum run to reach its end read 67.37 dB at tt against 72 dB (tran_
 
 At ss_cold the DC error is -2.26, 0 and +2.00 %FS at -0.5, 0 and 0.5 of full scale (dc_transfer, CI), a loop gain of about 1.045. A DAC charge that falls short at ss_cold would do this, because the loop then raises Y to balance the input. Not traced and not fixed.
 
+### Wake-up not judged settled at ss_cold and ff_hot
+
+With every run now reaching its end, the wake-up replay finds the loop awake 3.80 us after EN at tt, and at ss_cold and ff_hot it finds no clock within the 28 recorded after which both integrators follow the loop equations (the last miss is at clock 26; wakeup, CI). The misses are in the second integrator's update, as at tt in the previous revision. Not traced and not fixed.
+
 ## Comparator and flash
 
 ### Thresholds of the end comparators moved by a step
@@ -199,6 +203,10 @@ In the extracted slice Magic gives one trim device per branch node the whole dif
 ### Decisions that are not monotonic near the threshold
 
 A sweep in 2.5 mV steps at code 8 and tt on the extracted slice decides 1 from +2.5 to +10 mV, 0 from +12.5 to +17.5 mV and 1 from +20 mV on; the schematic flips back once between +17.5 and +20 mV. The bisection of trim_range then reads a first step of 23 to 26 mV at tt and ff_hot, and its spans there (37.7 and 54.8 mV) are not trustworthy. Not fixed; it belongs with the tail and trim redesign. Listed in signoff/pending.
+
+### Comparator 9 off its tap in test mode
+
+With TEST high and the tester drive ramped from 12 to 32 mV, comparator 9 (tap at 22.2 mV) stays low throughout at tt (test_mode, CI), so its threshold at code 8 is more than 9.7 mV above the tap. The slice alone sits 6.9 to 7.4 mV above its tap at code 8 with no mismatch (trim_range, extracted), a systematic offset whose source in the slice is not traced, and the test path adds the rest. Not fixed.
 
 ### Comparator offsets at the end taps
 
