@@ -25,11 +25,6 @@ rclk clk_src clk 100
 xckn clkb clk 0 0 sg13_lv_nmos w=0.17u l=0.13u
 xckp clkb clk vdd vdd sg13_lv_pmos w=0.33u l=0.13u
 
-* Hold the time step to 25 ps for 15 ns after each rising edge.
-* With 0.5 ns steps, gear integration held the latch at its metastable point for the whole cycle.
-vfine fine 0 pwl(0 0 1n 0)
-rfine fine 0 1k
-
 * trim code
 vtrim0 trim0_src 0 0
 rtrim0 trim0_src trim0 1k
@@ -52,19 +47,6 @@ set tap = "$&tap"
 let common_mode = @vinp[dc]
 set common_mode = "$&common_mode"
 set failed = 0
-
-* breakpoints every 25 ps after the two rising edges
-set points = "0 0"
-foreach edge 10e-9 322.5e-9
-  let index = 0
-  while index < 600
-    let time = $edge - 0.2e-9 + index*2.5e-11
-    let level = (index - 2*floor(index/2))*1e-3
-    set points = "$points $&time $&level"
-    let index = index + 1
-  end
-end
-alter @vfine[pwl] = [ $points ]
 
 * threshold of each code by bisection, one decision a trial at the second rising edge
 foreach code 0 8 9 10 12 15

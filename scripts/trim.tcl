@@ -55,10 +55,7 @@ vclk clk_src 0 pulse(0 $supply 10n 0.2n 0.2n 156.05n $period)
 rclk clk_src clk 100
 xckn clkb clk 0 0 sg13_lv_nmos w=0.17u l=0.13u
 xckp clkb clk vdd vdd sg13_lv_pmos w=0.33u l=0.13u
-* Hold the time step to 25 ps for 15 ns after each rising edge.
-* With 0.5 ns steps, gear integration held the latch at its metastable point for the whole cycle.
-vfine fine 0 pwl(0 0 [trim_search::breakpoints 9.8e-9 15e-9 2.5e-11] $period 0) r=0
-rfine fine 0 1k"
+"
 foreach bit {0 1 2 3} {
     puts $file "vtrim$bit trim${bit}_src 0 0\nrtrim$bit trim${bit}_src trim$bit 1k"
 }

@@ -3,7 +3,7 @@
 package provide trim_search 1.0
 
 namespace eval trim_search {
-    namespace export majority decide search crossing worst breakpoints
+    namespace export majority decide search crossing worst
 }
 
 # Check that a value is a decision
@@ -100,33 +100,4 @@ proc trim_search::worst {values} {
         }
     }
     return $worst
-}
-
-# List PWL points, spaced as given over a window, that force the simulator's
-# time step down to the spacing there; the level alternates between 0 and 1 mV
-# and the points are broken into continuation lines of 50.
-proc trim_search::breakpoints {start length spacing} {
-    foreach value [list $start $length $spacing] {
-        if {![string is double -strict $value]} {
-            error "bad time '$value'"
-        }
-    }
-    if {$start <= 0 || $length <= 0 || $spacing <= 0 || $spacing > $length} {
-        error "bad window $start + $length at $spacing"
-    }
-    set count [expr {int(round($length / $spacing))}]
-    set lines {}
-    set line {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend line [format "%.6g %g" [expr {$start + $index * $spacing}] \
-                          [expr {($index % 2) * 1e-3}]]
-        if {[llength $line] == 50} {
-            lappend lines [join $line " "]
-            set line {}
-        }
-    }
-    if {[llength $line] > 0} {
-        lappend lines [join $line " "]
-    }
-    return [join $lines "\n+ "]
 }

@@ -126,40 +126,6 @@ test worst-garbled {a garbled value fails} -body {
     trim_search::worst {1.0 nan? 2.0}
 } -returnCodes error -match glob -result {*not a number*}
 
-# Breakpoints that hold the time step down after a clock edge
-proc point_times {text} {
-    set times {}
-    foreach {time level} [string map {"+" ""} $text] {
-        lappend times $time
-    }
-    return $times
-}
-test breakpoints-known {800 points from 9.8 ns to 17.79 ns at 10 ps} -body {
-    set times [point_times [trim_search::breakpoints 9.8e-9 8e-9 1e-11]]
-    list [llength $times] [format %.4g [lindex $times 0]] [format %.4g [lindex $times end]] \
-        [format %.3g [expr {[lindex $times 1] - [lindex $times 0]}]]
-} -result {800 9.8e-09 1.779e-08 1e-11}
-test breakpoints-levels {the level alternates, so each point is a corner} -body {
-    set levels {}
-    foreach {time level} [string map {"+" ""} [trim_search::breakpoints 1e-9 6e-11 1e-11]] {
-        lappend levels $level
-    }
-    set levels
-} -result {0 0.001 0 0.001 0 0.001}
-test breakpoints-lines {continuation lines of 50 points} -body {
-    set lines [split [trim_search::breakpoints 9.8e-9 8e-9 1e-11] \n]
-    list [llength $lines] [string range [lindex $lines 1] 0 1]
-} -result {16 {+ }}
-test breakpoints-swapped {length and spacing swapped fail} -body {
-    trim_search::breakpoints 9.8e-9 1e-11 8e-9
-} -returnCodes error -match glob -result {*bad window*}
-test breakpoints-garbled {a garbled time fails} -body {
-    trim_search::breakpoints 9.8n 8e-9 1e-11
-} -returnCodes error -match glob -result {*bad time*}
-test breakpoints-empty {a missing time fails} -body {
-    trim_search::breakpoints {} 8e-9 1e-11
-} -returnCodes error -match glob -result {*bad time*}
-
 # Exit non-zero when a case failed
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -232,6 +232,8 @@ Six to eight fixed-seed mismatch samples of comparator 9 at tt gave an offset si
 
 Threshold searches on the slice with a 0.5 ns maximum step gave thresholds that were not monotonic in the trim code. The waveforms showed both latch outputs sitting at 0.6 V for the whole cycle: gear integration with steps far longer than the latch's regeneration time damps the unstable mode, so the simulated latch never decides. With 10 ps steps the same trials decided within 2 ns. The slice benches now hold the step to 25 ps for 15 ns after each rising clock edge with a breakpoint source; 10 ps and 25 ps gave the same threshold, a 6 ns window did not (the ss_cold decision takes up to 8 ns with its output latch). Any deck that reads a comparator decision needs the same care.
 
+The window later cost most of the CI run: 90 trim samples of about 270 s each, about 24,000 CPU seconds, with about 3,600 timepoints a clock against about 840 without it. A breakpoint makes ngspice cut its next step to a tenth of the gap, so points every 25 ps gave about five steps per gap. With the delayed-release slice, `trtol=0.5` among the simulator options and the trim decks' `reltol=1e-4`, the window no longer changes a figure. The trim bench without it, run outside sign-off on sample 5 of each corner, gave the same codes and thresholds within 0.2 mV at all three comparators (tt 83 s against 270 s), and eight ss_cold samples through `signoff sim` gave the CI revision's offsets and codes, with one after-trim error 0.1 mV lower (2.10 against 2.20 mV). trim_range on the extracted slice at ss_cold read the CI revision's figures exactly, in 58 s against 246 s. No decision read in these runs sat between the rails. Both trim decks now run without the window, and the comparator configuration takes the same simulator options as the modulator's. At tt sample 5, `reltol=1e-3` moved comparator 9's threshold by 0.4 mV and a 1 ns maximum step moved its after-trim threshold by 0.6 mV, so both stay as they were; `reltol=1e-5` moved the threshold by 0.3 mV, about the step-control error these figures carry.
+
 ### Whole modulator too slow to simulate
 
 The first assembly had 2216 MOS (dac_select 788, phase_gen 625) and ran at about 50 s a clock. The injection scheme above removed the register and the second selection, dac_select shrank to 292 MOS, and the phase generator lost its loaded delay chains.
