@@ -1,12 +1,15 @@
 * Resistor string with power-down switch
-.subckt divider vref ena enab t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36
+.subckt divider vref ena t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35
 + tmid vss
 
-* Switch the string at its top, so that every tap falls to VSS in power-down
-xsw t36 enab vref vref sg13_lv_pmos w=100u l=0.13u $ under 2 mV at 30 uA and ss_cold; reverse biased when off
+* Switch the string at its foot, where the gate has the whole supply to drive it.
+* A PMOS at the top had only VREF for its gate drive: 1.65 kohm at ss_cold, 35 mV off the top of the string
+* and a DAC span 4.4% short, which was the modulator's whole DC gain error. The top level is VREF itself.
+* In power-down every tap rises to VREF and no current flows.
+xsw t0 ena vss vss sg13_lv_nmos w=20u l=0.13u $ about 30 ohm at every corner: 0.7 mV at ss_cold, 1.5 mV at the 46 uA of ff_hot
 
-* Divide VREF in 36 equal segments of 741 ohm, 30 uA at tt; the level above ties t0 to VSS
-xr36 t36 t35 vss rhigh w=2u l=0.93u $ 741 ohm with its heads
+* Divide VREF in 36 equal segments of 741 ohm, 30 uA at tt; t0 sits one switch drop above VSS
+xr36 vref t35 vss rhigh w=2u l=0.93u $ 741 ohm with its heads
 xr35 t35 t34 vss rhigh w=2u l=0.93u
 xr34 t34 t33 vss rhigh w=2u l=0.93u
 xr33 t33 t32 vss rhigh w=2u l=0.93u
@@ -47,7 +50,8 @@ xr2 t2 t1 vss rhigh w=2u l=0.93u
 xr1 t1 t0 vss rhigh w=2u l=0.93u
 
 * Add estimated wire loads on the taps
-xw1 t1 vss cparasitic c=10f $ tap line to its switches
+xw0 t0 vss cparasitic c=10f $ tap line to its switches
+xw1 t1 vss cparasitic c=10f
 xw2 t2 vss cparasitic c=10f
 xw3 t3 vss cparasitic c=10f
 xw4 t4 vss cparasitic c=10f

@@ -5,7 +5,7 @@
 
 * Bias and reference levels
 xbias ib1 ib2 ena enab vdd_bias vss bias
-xdiv vref_div ena enab vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 tmid vss divider
+xdiv vref_div ena t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 tmid vss divider
 
 * Clock phases, enable and reset
 xphase clk en rstl p1 p1b p2 p2b p1e p1eb p2e p2eb pa pab rst rstb clkc ena enab vddg vdd_phase vss phase_gen
@@ -22,7 +22,7 @@ xflash v2p v2n atp atn test t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 
 + doutb0 doutb1 doutb2 doutb3 doutb4 doutb5 doutb6 doutb7 doutb8 doutb9 doutb10 doutb11 doutb12 doutb13 doutb14 doutb15 doutb16 doutb17 vddg vdd_phase vss flash
 xsel dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 dout16 dout17
 + doutb0 doutb1 doutb2 doutb3 doutb4 doutb5 doutb6 doutb7 doutb8 doutb9 doutb10 doutb11 doutb12 doutb13 doutb14 doutb15 doutb16 doutb17
-+ vss t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 vref_div
 + dacp dacn injp injn vdd_phase vss dac_select
 
 * Add estimated wire loads on the level lines

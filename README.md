@@ -31,7 +31,7 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 | ota, ota2 | two-stage Miller OTA with switched-capacitor CMFB, anti-latch devices and power-down |
 | bias | constant-gm bias on rppd with a start-up branch |
 | injection | direct and ping-pong delayed injection capacitors, with their phase decoding |
-| divider | 36 rhigh segments, a PMOS power-down switch at the top, and a mid tap at 18.5 d |
+| divider | 36 rhigh segments from VREF, an NMOS power-down switch at the foot, and a mid tap at 18.5 d |
 | comparator | PMOS-input StrongARM with two input pairs, set-reset latch and 4-bit capacitor trim |
 | flash | 18 comparators on their threshold taps and the test input switches |
 | dac_select | DAC and Y/2 tap switches decoded by series pairs straight from the set-reset latches' complementary outputs |
