@@ -3,9 +3,11 @@ test_mode: whole modulator in trim mode, tester drive ramped across comparator 9
 .include $ROOT/benches/include/modulator.sp
 .include $ROOT/benches/include/pins.sp
 
-* The drive ramps 20 mV in 40 clocks around comparator 9's threshold d, at the taps' common mode 18.5 d
+* The drive ramps 60 mV in 40 clocks around comparator 9's threshold d, at the taps' common mode 18.5 d
+* The ramp reaches 30 mV past the tap on each side, since one of 20 mV never crossed the threshold,
+* and stays 14 mV inside comparators 8 and 10, whose thresholds are 44 mV either side
 .param period=312.5n ten=200n tramp=3u step={0.8/36}
-.param lo={step-0.010} hi={step+0.010} tend={tramp+40*period} cm={18.5*step}
+.param lo={step-0.030} hi={step+0.030} tend={tramp+40*period} cm={18.5*step}
 
 * Drive the pins through source resistance, RSTL and TEST high
 vsup vdd 0 {vdd}
@@ -27,7 +29,8 @@ vinn inn 0 0.4
 
 .control
 save v(clk) v(atps) v(atns) v(dout9) v(dout8) v(dout10) v(vdd)
-tran 2n $&tstop 0 5n
+* Hold the step to 2 ns: with 5 ns a DC run at ss_cold stopped 8.75 ns after a rising edge, while the flash decides
+tran 2n $&tstop 0 2n
 let drive = v(atps)-v(atns)
 let d8 = v(dout8)/v(vdd)
 let d9 = v(dout9)/v(vdd)

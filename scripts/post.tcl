@@ -167,6 +167,23 @@ proc figure_test_mode {} {
         }
     }
 
+    # Judge the decisions from the last clock before the drive starts to ramp.
+    # Before that the loop may still be held in its release, with every DOUT low.
+    set start -1
+    foreach value $drive {
+        if {abs($value - [lindex $drive 0]) > 1e-5} {
+            break
+        }
+        incr start
+    }
+    if {$start >= $count - 1} {
+        error "post: the test drive does not ramp"
+    }
+    foreach name {d8 d9 d10} {
+        set decided($name) [lrange $decided($name) $start end]
+    }
+    set drive [lrange $drive $start end]
+
     # The decision must rise once and stay high
     set first [lsearch -exact $decided(d9) 1]
     if {$first < 1} {
@@ -176,7 +193,7 @@ proc figure_test_mode {} {
         error "post: comparator 9 falls back after its first high decision"
     }
 
-    # The neighbours keep their sides from the first decision on
+    # The neighbours keep their sides over the whole ramp
     if {[lsearch -exact $decided(d8) 0] >= 0 || [lsearch -exact $decided(d10) 1] >= 0} {
         error "post: comparators 8 and 10 do not stay on their sides of the ramp"
     }

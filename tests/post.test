@@ -123,6 +123,19 @@ proc ramp_columns {switch_mv neighbours time} {
     return "$drive $d8 $d9 $d10"
 }
 
+# The same ramp with every decision low until the loop is released
+proc released_ramp_columns {switch_mv neighbours release time} {
+    set columns [ramp_columns $switch_mv $neighbours $time]
+    if {$time < $release} {
+        return "[lindex $columns 0] 0.0 0.0 0.0"
+    }
+    return $columns
+}
+
+proc flat_columns {time} {
+    return "0.0122 1.0 0.0 0.0"
+}
+
 test test_mode-1 {a switch at 25.0 mV reads within a ramp step of 2.8 mV} -body {
     write_run test_mode {drive d8 d9 d10} 44 {ramp_columns 25.0 {1.0 0.0}}
     figure_test_mode
@@ -142,6 +155,21 @@ test test_mode-4 {a neighbour on the wrong side fails} -body {
     write_run test_mode {drive d8 d9 d10} 44 {ramp_columns 25.0 {1.0 1.0}}
     figure_test_mode
 } -returnCodes error -match glob -result {*stay on their sides*}
+
+test test_mode-6 {decisions all low before the ramp, as in the release, still read the switch} -body {
+    write_run test_mode {drive d8 d9 d10} 44 {released_ramp_columns 25.0 {1.0 0.0} 0.6e-6}
+    figure_test_mode
+} -match regexp -output {test_threshold_mv = 2[45]\.[0-9]{3}\ntest_error_mv = 2\.[3-9][0-9]{2}\n}
+
+test test_mode-7 {a neighbour that crosses during the ramp fails} -body {
+    write_run test_mode {drive d8 d9 d10} 44 {released_ramp_columns 25.0 {1.0 0.0} 3e-6}
+    figure_test_mode
+} -returnCodes error -match glob -result {*stay on their sides*}
+
+test test_mode-8 {a drive that never ramps fails} -body {
+    write_run test_mode {drive d8 d9 d10} 44 {flat_columns}
+    figure_test_mode
+} -returnCodes error -match glob -result {*does not ramp*}
 
 test test_mode-5 {a missing column fails} -body {
     write_run test_mode {drive d8 d9} 44 {ramp_columns 25.0 {1.0}}
