@@ -167,7 +167,7 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
      - ``figure_test_mode`` was called but never defined.
      - major
      - Written: comparator 9's threshold from the last low and first high decision over a rising ramp, with its neighbours checked on their sides.
-     - tcltest cases ``test_mode-1`` to ``test_mode-5`` on synthetic ramps; row ``test_mode_threshold``.
+     - tcltest cases ``test_mode-1`` to ``test_mode-8`` on synthetic ramps, one with every decision low until the release; row ``test_mode_threshold``.
    * - R22
      - ``injection_hold`` could not see a wrong stored charge, and the decode made before it broke.
      - major

@@ -38,13 +38,21 @@ The injection_hold bench first measured only the drift of a held plate, so a cap
 
 The first spectrum run to reach its end read 67.37 dB at tt against 72 dB (tran_sndr, CI). A Hann-window look at the same 256 decisions puts the second harmonic at -57 dBc and the third at -64 dBc. The DC runs show the same curvature: at tt the error is -0.434, 0.087 and 0.174 %FS at -0.5, 0 and 0.5 of full scale. Even-order distortion in a differential loop points to an asymmetry between its two halves, and the DAC taps use different switch types above and below mid-scale, but the cause is not traced yet.
 
-### Loop gain high at ss_cold
+With the divider's span corrected ("Loop gain high at ss_cold") the DC runs read at most 0.17 %FS, two counts of the 128-clock mean, at every corner, but the tt spectrum run read 64.8 dB (`signoff sim`, 5 ns step). The figure rests on five noise bins (4 to 8) of one 256-clock record, so one run's figure scatters by about 1.5 dB; the shortfall itself is not traced.
 
-At ss_cold the DC error is -2.26, 0 and +2.00 %FS at -0.5, 0 and 0.5 of full scale (dc_transfer, CI), a loop gain of about 1.045. A DAC charge that falls short at ss_cold would do this, because the loop then raises Y to balance the input. Not traced and not fixed.
+### Loop gain high at ss_cold: the divider's top switch
+
+At ss_cold the DC error was -2.26, 0 and +2.00 %FS at -0.5, 0 and 0.5 of full scale (dc_transfer, CI of the previous revision), a loop gain of about 1.045. An operating point of the divider with the tap selection and its DAC load, run outside sign-off at the three corners, found the cause: the string's power-down switch, a 100 um PMOS at its top, had only VREF (0.8 V) for its gate drive. It dropped 35 mV at ss_cold (1.65 kohm at 21 uA), 7.3 mV at tt and 5.0 mV at ff_hot, so the DAC span, t36 - t0, was 4.4%, 0.92% and 0.63% short of VREF, against which the input is scaled. Half of each shortfall is the error at half of full scale: 2.2, 0.46 and 0.31 %FS, which is what CI read. The switch is now a 20 um NMOS at the foot of the string with the whole supply on its gate (about 30 ohm at every corner, 0.7 mV at ss_cold), and the top level is VREF itself; the same operating point puts t0 at 0.9, 0.7 and 1.5 mV and the span within 0.14%, 0.12% and 0.24% of VREF, most of it the bench's 10 ohm reference source. In power-down every tap now rises to VREF. A longer switch leaks more here (40 um by 0.3 um: 2.4 uA at ff_hot against 0.14 uA for 20 um by 0.13 um), so it is short.
 
 ### Wake-up not judged settled at ss_cold and ff_hot
 
-With every run now reaching its end, the wake-up replay finds the loop awake 3.80 us after EN at tt, and at ss_cold and ff_hot it finds no clock within the 28 recorded after which both integrators follow the loop equations (the last miss is at clock 26; wakeup, CI). The misses are in the second integrator's update, as at tt in the previous revision. Not traced and not fixed.
+With every run reaching its end, the wake-up replay found the loop awake 3.80 us after EN at tt, and at ss_cold and ff_hot no clock within the 28 recorded after which both integrators follow the loop equations (wakeup, CI of the previous revision). The first integrator follows its equation within 0.001 of full scale at every corner; the misses are all in the second integrator's update. A least-squares fit of that update's miss over clocks 6 to 26 against the terms of its equation (run outside sign-off on the wakeup runs' own records) shows where:
+
+- ss_cold, previous revision: the miss grew with e[n] (+0.25 e[n]), which the 4.4% short DAC span explains ("Loop gain high at ss_cold: the divider's top switch"). With the divider switch at the string's foot (`signoff sim`, this revision) the miss's spread fell from 0.0116 to 0.0038 of full scale, and what is left fits -0.086 e[n-1], the delayed capacitors' held error that injection_hold reads at ss_cold (about 10%). The run with the input 2 mV off a DAC level now settles, at clock 13 (4.43 us against 3 us); the plain run still has a miss at clock 24.
+- ff_hot, both revisions: the miss fits -0.16 to -0.19 e[n], as if the direct injection delivered a sixth less than its 4Cu, while injection_hold reads the delayed capacitors within 1.5% there. V2 also moves by up to 0.014 of full scale during phase 1 of these clocks, when the second integrator should hold, and the move grows with e[n] (about 0.1 e[n]). Only the 12Cu hold capacitor joins the virtual ground in phase 1, so the source of that charge is not found yet.
+- tt, previous revision: no term stands out (the miss's spread is 0.0019 of full scale against the 0.002 floor of the replay), so the tt miss is near the replay's tolerance.
+
+Not fixed: the direct path needs a bench of its own at ff_hot, like injection_hold for the delayed capacitors.
 
 ## Comparator and flash
 
@@ -142,6 +150,8 @@ With the clock repaired, the whole-modulator runs still stopped at ss_cold durin
 
 At ss_cold a maximum step of 2 ns stopped at 0.65 us, `trtol=0.7` at 2.53 us and `chgtol=1e-15` passed the first stop only. `trtol=0.5` ran the ss_cold start and the tt spectrum run's first 48 clocks without a stop, and it is now the simulator option of every bench. It costs 718 timepoints a converting clock against 569 and 11.7 s against 9.3 s (timing deck, tt, KLU, outside signoff). `rshunt`, a larger iteration limit and ideal resistors in place of the kit's did not remove the stops.
 
+With the divider's switch moved to the foot of the string, the ss_cold DC run at +0.5 of full scale stopped at 10.946 us, 8.75 ns after a rising edge, while the flash decides (`signoff sim`; the run at -0.5 and the tt run reached their ends). The same deck cut at 12 us ran past the stop with `trtol=0.4`, with `reltol=5e-4`, and with a 2 ns maximum step, at 845, 993 and 837 timepoints a clock against about 800 for CI's ss_cold DC runs at 5 ns. The whole-modulator benches now hold the step to 2 ns, which bounds how far a step can run into an event that its history does not foresee. This lowers the odds of a stop; it does not rule one out, since the cause, a Newton iterate that the kit's MOS model turns to NaN, is still there.
+
 ### Phase generator bench counted one edge twice
 
 With `trtol=1` the phase_gen bench reported runts on p2e at ff_hot that the waveform did not have. The pulse count of the phase 2 lines starts 1 ps after their first fall, and a measurement that starts that close to a crossing finds the same crossing again, so every rise was paired with the previous fall. The count now starts 2 ns after the first fall.
@@ -206,7 +216,9 @@ A sweep in 2.5 mV steps at code 8 and tt on the extracted slice decides 1 from +
 
 ### Comparator 9 off its tap in test mode
 
-With TEST high and the tester drive ramped from 12 to 32 mV, comparator 9 (tap at 22.2 mV) stays low throughout at tt (test_mode, CI), so its threshold at code 8 is more than 9.7 mV above the tap. The slice alone sits 6.9 to 7.4 mV above its tap at code 8 with no mismatch (trim_range, extracted), a systematic offset whose source in the slice is not traced, and the test path adds the rest. Not fixed.
+With TEST high and the tester drive ramped from 12 to 32 mV, comparator 9 (tap at 22.2 mV) stayed low throughout at tt (test_mode, CI of the previous revision), so its threshold at code 8 was more than 9.7 mV above the tap. A ramp to 42.2 mV still did not cross it. The ramp now runs from 30 mV below to 30 mV above the tap, still 14 mV inside the thresholds of comparators 8 and 10, and the figure is measured: comparator 9 first decides high at 42.3 mV of drive, 19.35 mV above its tap (`signoff sim`, tt, schematic), against 11.1 mV allowed. The slice alone sits 6.9 to 7.4 mV above its tap at code 8 with no mismatch (trim_range, extracted), a systematic offset whose source in the slice is not traced, and the test path adds about 12 mV; the 1 kohm tester source and test switches that feed all eighteen comparators' gates, against V2's OTA in normal operation, are the first suspect for that part. Not fixed.
+
+The same run showed a fault in the measurement: before the loop is released every DOUT is low, and the post judged comparators 8 and 10 over every clock from the first, so comparator 8's low decisions during the release read as a neighbour on the wrong side. The post now judges the decisions from the last clock before the drive starts to ramp, and tcltest cases cover a release with every decision low, a neighbour that crosses during the ramp and a drive that never ramps.
 
 ### Comparator offsets at the end taps
 
@@ -244,7 +256,7 @@ The whole-modulator decks asked for KLU with an `.option klu` line in their shar
 
 ### Divider string open, then powered taps in power-down
 
-The first divider had t36 and vref as separate ports with nothing between them, so the string carried no current. Later, with the switch drivers on the gated supply, every PMOS switch half turns on in power-down, and a string held at VREF would have fed the OTAs' preset devices through them. The power-down switch is now a PMOS at the top of the string, so every tap falls to VSS in power-down.
+The first divider had t36 and vref as separate ports with nothing between them, so the string carried no current. Later, with the switch drivers on the gated supply, every PMOS switch half turns on in power-down, and a string held at VREF would have fed the OTAs' preset devices through them. The power-down switch is now a PMOS at the top of the string, so every tap falls to VSS in power-down. That switch later cost the DC gain ("Loop gain high at ss_cold: the divider's top switch") and moved to the foot of the string, so the taps now sit at VREF in power-down. The phase lines are by then driven from the always-on supply and stay off, and the tap selection's PMOS switches, which do half turn on, lead only to off switches. The powerdown bench (`signoff sim`, schematic) read 1.43 uA at ff_hot against 0.77 uA before, 0.68 uA of it from the reference pin, and 3.75 nA on the worst pin against 7.83 nA.
 
 ### Phase non-overlap too short at ff_hot
 
