@@ -54,7 +54,7 @@ First review
      - Tap-select leakage at ff_hot and the mid-rail dead zone at ss_cold squeeze the DAC switches.
      - major
      - Switch length 0.3 um, chosen at ss_cold for mid-rail conduction; widths sized for 1.12 pF at ss_cold.
-     - Row ``dc_mean`` at +/-0.5 and 0 of full scale at every corner.
+     - Row ``dc_mean`` at +/-0.5 and 0 of full scale at every corner: at most 0.174 %FS in CI of this revision, after the divider's power-down switch moved to the foot of the string (its PMOS at the top had shortened the DAC span by up to 4.4%).
    * - R9
      - The CMFB preset had nothing valid to preset to in power-down.
      - major
@@ -116,7 +116,7 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
    * - R11
      - The whole modulator took 35 s of CPU a clock (1570 MOS, 611 timepoints, 4.1 iterations each), about 20 CPU-hours for CI.
      - blocking
-     - 911 MOS: the phase generator is hand-written transistor logic with single-ramp delays (109 MOS against 517 in kit cells), the tap selection is decoded by series switches straight from the set-reset latches' complementary outputs (144 MOS against 292), one clock inverter drives the whole flash, the comparator's set-reset latch is six devices, and the injection switches and decode are single devices where the node allows (76 MOS). The decks take a 5 ns maximum step and factor the matrix with KLU. ``make cpu`` at tt: 738 timepoints and 3.45 iterations a converting clock, 9.95 s a clock with about 15 other simulations on the 8 cores. Not met: CI ran 6763 s on 8 cores in its run of this revision, against 60 minutes, because every bench now needs ``trtol=0.5`` (R12) and the 90 trim samples take about 5 minutes each.
+     - 911 MOS: the phase generator is hand-written transistor logic with single-ramp delays (109 MOS against 517 in kit cells), the tap selection is decoded by series switches straight from the set-reset latches' complementary outputs (144 MOS against 292), one clock inverter drives the whole flash, the comparator's set-reset latch is six devices, and the injection switches and decode are single devices where the node allows (76 MOS). The decks factor the matrix with KLU and take a 2 ns maximum step, against a NaN stop at ss_cold (doc/design_notes.md, "One failed Newton solve ends a run"). ``make cpu`` at tt: 802 timepoints and 3.32 iterations a converting clock, 12.24 s a clock with two other simulations on the 8 cores. The slice's trim decks dropped their forced-step window, which took the 90 trim samples from about 270 s to 60 to 90 s each. Not met: CI ran 4194 s on 8 cores in its run of this revision (6763 s in the previous one), against 60 minutes; the 273-clock spectrum run alone takes 3818 s and now sets the wall time.
      - ``make cpu`` (MOS count, timepoints a clock, iterations a timepoint, seconds a clock, in the README's CPU table); CI's own wall time.
    * - R12
      - ngspice stopped at ss_cold in power-down (NaN operating point) and at the enable edge.
@@ -131,18 +131,18 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
    * - R14
      - The trim step follows the input pair's overdrive (4.9 to 5.8 mV at tt, 7.1 to 9.9 mV at ff_hot).
      - major
-     - Not fixed. The slice now trims with gate-on-bit NMOS capacitors on one branch node against a balance device on the other, behind 3.5 um MIM capacitors on both branch nodes, which narrowed the spread but still follows the input pair's current over its transconductance: 3.1 to 3.6 mV a step at ss_cold, 4.5 to 5.0 mV at tt and 5.4 to 5.9 mV at ff_hot on the extracted slice (comparator.toml's ``trim_range``, comparator 9's taps). Three redesign rounds are recorded in doc/design_notes.md.
+     - Not fixed. The slice now trims with gate-on-bit NMOS capacitors on one branch node against a balance device on the other, behind 3.5 um MIM capacitors on both branch nodes, which narrowed the spread but still follows the input pair's current over its transconductance: 3.1 to 3.6 mV a step at ss_cold, 4.5 to 5.0 mV at tt and 5.4 to 5.8 mV at ff_hot on the extracted slice (comparator.toml's ``trim_range``, comparator 9's taps). Three redesign rounds are recorded in doc/design_notes.md.
      - ``trim_range`` prints ``step0_mv`` to ``step3_mv``; rows ``trim_span``, ``trim_error`` and ``slice_trim_span`` in signoff/pending.
    * - R15
      - Comparator 0 sat more than 100 mV from its tap in 3 of 30 samples.
      - major
-     - The tail edge kicked the taps through their source impedance (the string holds the charge for 3 to 4 ns), which moved comparators 0 and 17 by +65 to +70 and -48 to -60 mV with no mismatch. The reset is now released about 1 ns after the tail turns on, through a 40 um rhigh line from the comparator clock, so the input pairs turn on into held branch nodes and the kick has drained before the branches integrate. Comparator 0 then sits about 10 mV and comparator 17 about 2 mV from comparator 9's threshold at tt (slice harness, no mismatch). In CI's 30-sample runs every sample reached a figure: the offset sigma is 6.30, 4.18 and 8.32 mV at tt, ss_cold and ff_hot (met), and the error after trim is at most 5.52 mV, with 19 of 90 samples over 4 mV because of the trim step (R14).
+     - The tail edge kicked the taps through their source impedance (the string holds the charge for 3 to 4 ns), which moved comparators 0 and 17 by +65 to +70 and -48 to -60 mV with no mismatch. The reset is now released about 1 ns after the tail turns on, through a 40 um rhigh line from the comparator clock, so the input pairs turn on into held branch nodes and the kick has drained before the branches integrate. Comparator 0 then sits about 10 mV and comparator 17 about 2 mV from comparator 9's threshold at tt (slice harness, no mismatch). In CI's 30-sample runs every sample reached a figure: the offset sigma is 6.29, 4.19 and 8.35 mV at tt, ss_cold and ff_hot (met), and the error after trim is at most 5.91 mV, with 17 of 90 samples over 4 mV because of the trim step (R14).
      - Rows ``offset_sigma`` and ``trim_error`` (30 samples at each corner).
    * - R16
      - Power-down current was 1.965 uA at ff_hot against 2 uA.
      - major
      - Bias sinks on a switched foot and the bias core behind a header: bias and both integrators draw 0.095 uA at ff_hot.
-     - Row ``powerdown_current``: 0.624 uA at ff_hot, printed per block (logic 0.483 uA); the bench now adds the reference currents with their own sign.
+     - Row ``powerdown_current``: 1.43 uA at ff_hot in CI of this revision, printed per block (divider 0.68 uA since its taps rest at VREF, logic 0.48 uA); the bench adds the reference currents with their own sign.
    * - R17
      - A post's error message was reported garbled, and ``make build`` did not regenerate the loop-gain deck.
      - minor
@@ -152,7 +152,7 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
      - INP, INN, ATP and ATN were loaded in power-down through half-on PMOS switches (96 nA and 7.0 uA at tt).
      - major
      - Every PMOS switch gate is driven from the always-on supply by gates whose inputs are 0 in power-down, so it sits at VDD; every NMOS gate sits at VSS.
-     - Row ``pin_leakage`` (at most 10 nA a pin): 7.83 nA at ff_hot, 0.058 nA at tt, 0.0015 nA at ss_cold, with the first integrator's bottom plates held at the pins and the feedforward plates at the reference in power-down.
+     - Row ``pin_leakage`` (at most 10 nA a pin): 3.75 nA at ff_hot, 0.027 nA at tt, 0.0016 nA at ss_cold (CI of this revision), with the first integrator's bottom plates held at the pins and the feedforward plates at the reference in power-down.
    * - R19
      - Trim ran at 0.400 V while the flash works at 18.5 d (0.411 V).
      - major

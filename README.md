@@ -59,14 +59,15 @@ Every figure below is a schematic figure (only the comparator slice is drawn, an
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| SNDR at -4 dBFS, transistors | >= 72 dB | 67.4 dB | | | tran_sndr |
-| DC transfer error, vin_fs -0.5 / 0 / 0.5 | <= 1 %FS | 0.434 / 0.087 / 0.174 % | 2.26 / 0 / 2.00 % | 0.174 / 0.087 / 0.347 % | dc_transfer |
-| wake-up time | <= 3 us | 3.80 us | no settled clock in 28 | no settled clock in 28 | wakeup |
-| wake-up, EN at three clock phases | <= 3 us | 3.75 to 4.01 us | | | wakeup |
-| active power | <= 300 uW | 224.5 uW | | | power |
+| SNDR at -4 dBFS, transistors | >= 72 dB | 64.8 dB | | | tran_sndr |
+| DC transfer error, vin_fs -0.5 / 0 / 0.5 | <= 1 %FS | at most 0.174 % | at most 0.174 % | at most 0.087 % | dc_transfer |
+| wake-up time | <= 3 us | 3.49 us | no settled clock in 28 | no settled clock in 28 | wakeup |
+| wake-up, input 2 mV off a DAC level | <= 3 us | 2.24 us | no settled clock in 28 | no settled clock in 28 | wakeup |
+| wake-up, EN at three clock phases | <= 3 us | 3.44 to 4.64 us | | | wakeup |
+| active power | <= 300 uW | 224.9 uW | | | power |
 | bias start-up | <= 1 us | 0.317 us | 0.411 us | 0.274 us | bias_startup |
-| power-down current | <= 2 uA | 0.028 uA | 0.008 uA | 0.774 uA | powerdown |
-| pin current in power-down, worst pin | <= 10 nA | 0.058 nA | 0.0015 nA | 7.83 nA | powerdown |
+| power-down current | <= 2 uA | 0.035 uA | 0.008 uA | 1.43 uA | powerdown |
+| pin current in power-down, worst pin | <= 10 nA | 0.027 nA | 0.0016 nA | 3.75 nA | powerdown |
 | phase margin, integrator 1 | >= 55 deg | 86.8 | 102.4 | 72.6 | ota_loop |
 | phase margin, integrator 2 | >= 55 deg | 63.8 | 74.2 | 58.8 | ota_loop |
 | CMFB phase margin, integrator 1 | >= 45 deg | 54.3 | 52.1 | 56.4 | ota_loop |
@@ -78,15 +79,15 @@ Every figure below is a schematic figure (only the comparator slice is drawn, an
 | phase non-overlap | >= 5 ns | 9.7 ns | 19.1 ns | 6.5 ns | phase_gen |
 | loop release after EN | >= 1.3 us | 1.72 us | 1.73 us | 1.57 us | phase_gen |
 | held injection error / droop | <= 25 % / 0.5 mV | 4.2 % / 0.0001 mV | 9.6 % / 0.0000 mV | 1.0 % / 0.026 mV | injection_hold |
-| trim span, schematic slice | >= 30 mV | 37.3 mV | 27.1 mV | 43.2 mV | trim_range |
-| trim step, schematic slice | 4.3 to 5.7 mV | 5.41 to 6.37 mV | 4.06 to 4.77 mV | 6.33 to 7.10 mV | trim_range |
-| trim span, extracted slice | >= 30 mV | 30.7 mV | 21.5 mV | 36.8 mV | trim_range (comparator.toml) |
-| trim step, extracted slice | 4.3 to 5.7 mV | 4.50 to 4.98 mV | 3.14 to 3.56 mV | 5.40 to 5.88 mV | trim_range (comparator.toml) |
-| pre-trim offset sigma, comparator 9, 30 samples | <= 10 mV | 6.30 mV | 4.18 mV | 8.32 mV | trim |
-| threshold error after trim, 30 samples | <= 4 mV | | | 5.52 mV worst | trim |
-| comparator 9's threshold in test mode | <= 11.1 mV | more than 9.7 mV above its tap | | | test_mode |
+| trim span, schematic slice | >= 30 mV | 37.3 mV | 27.1 mV | 42.3 mV | trim_range |
+| trim step, schematic slice | 4.3 to 5.7 mV | 5.41 to 6.37 mV | 4.06 to 4.77 mV | 6.10 to 7.05 mV | trim_range |
+| trim span, extracted slice | >= 30 mV | 30.6 mV | 21.5 mV | 36.9 mV | trim_range (comparator.toml) |
+| trim step, extracted slice | 4.3 to 5.7 mV | 4.49 to 5.00 mV | 3.14 to 3.56 mV | 5.36 to 5.83 mV | trim_range (comparator.toml) |
+| pre-trim offset sigma, comparator 9, 30 samples | <= 10 mV | 6.29 mV | 4.19 mV | 8.35 mV | trim |
+| threshold error after trim, 30 samples | <= 4 mV | | | 5.91 mV worst, 17 of 90 over | trim |
+| comparator 9's threshold in test mode | <= 11.1 mV | 19.35 mV | | | test_mode |
 
-Every whole-modulator run of this revision reached its end at every corner in CI (doc/design_notes.md, "Converting runs stopped on the 98th clock edge" and "One failed Newton solve ends a run"). The figures come from CI's run of this revision, except the bias, OTA, settling, phase generator and injection rows, whose blocks did not change and whose figures are the previous revision's, and the extracted trim span, which comes from signoff/comparator.toml in the same CI run. A blank cell is a corner that the row does not name or that CI's table does not break out. The wake-up time is the clock after which both integrators' updates follow the loop equations replayed from the run's own DOUT; at ss_cold and ff_hot the replay finds no such clock within the 28 recorded, and in the previous revision the tt miss came from the second integrator's update straying 0.0028 of full scale from its equation at the 12th clock, against 0.0023 allowed. The power-down current at ff_hot is split as logic 0.483 uA, pins 0.151 uA, integrator 1 0.051 uA, integrator 2 0.033 uA, injection 0.047 uA, keeper 0.005 uA, divider 0.002 uA and bias 0.002 uA. The delayed injection capacitors draw 280 to 369 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal.
+Every whole-modulator run of this revision reached its end at every corner in CI. The figures come from CI's run of this revision (clean clone, 4194 s), the extracted trim rows from signoff/comparator.toml in the same run; a blank cell is a corner that the row does not name or that CI's table does not break out. The DC error is now two counts of the 128-clock mean at most, at every corner: the divider's power-down switch moved from the top of the string, where it dropped up to 35 mV, to its foot (doc/design_notes.md, "Loop gain high at ss_cold: the divider's top switch"). The wake-up time is the clock after which both integrators' updates follow the loop equations replayed from the run's own DOUT; at ss_cold and ff_hot the replay finds no such clock within the 28 recorded, and the misses are in the second integrator's update (doc/design_notes.md, "Wake-up not judged settled at ss_cold and ff_hot"). The power-down current at ff_hot is split as divider 0.682 uA (its taps now rest at VREF), logic 0.477 uA, pins 0.148 uA, integrator 1 0.052 uA, injection 0.040 uA, integrator 2 0.033 uA and bias 0.002 uA. The delayed injection capacitors draw 287 to 371 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal and 291 to 355 fF for 4Cu at the three capacitor corners.
 
 The leakage figures behind the power-down design are in doc/leakage.md, the design review's findings and their coverage in doc/design_review.rst, and the failures met while designing in doc/design_notes.md.
 
@@ -125,14 +126,16 @@ Inside the slice the four input devices and two dummies share one common-centroi
 
 | run | clocks | timepoints a clock | iterations a timepoint | seconds a clock |
 |---|---|---|---|---|
-| make cpu, converting, tt, this revision, about 15 other simulations on the 8 cores | 10 | 738 | 3.45 | 9.95 |
+| make cpu, converting, tt, this revision (2 ns maximum step), 2 other simulations on the 8 cores | 10 | 802 | 3.32 | 12.24 |
+| make cpu, converting, tt, previous revision (5 ns maximum step), about 15 other simulations | 10 | 738 | 3.45 | 9.95 |
 | the timing deck with `trtol=1` and KLU, previous comparator, 4 to 6 other simulations | 10 | 569 | 3.55 | 9.3 |
 | the same deck with `trtol=1` and the default solver | 10 | 569 | 3.56 | 13.0 |
 
-A converting clock costs about 10 s at `trtol=0.5`, and CI runs about 1900 whole-modulator clocks besides 90 trim samples of about 5 minutes each, so CI takes longer than the 60 minutes it is meant to fit in. The long whole-modulator benches set their minutes from these figures (tran_sndr 150, dc_transfer 80, test_mode 40, wakeup 30, the others 20). CI's own wall time is given with the closing run of each revision below.
+A converting clock costs 10 to 12 s at `trtol=0.5` with a 2 ns maximum step, and CI runs about 1900 whole-modulator clocks besides 90 trim samples. The trim samples took about 5 minutes each until the slice decks dropped their forced-step window, and now take 60 to 90 s (doc/design_notes.md, "Latch held at its metastable point by long time steps"). CI's wall time is now set by the spectrum run, 273 clocks in 3818 s, which starts first and ends last, so it stays above the 60 minutes it is meant to fit in until a clock costs about 8 s. The long whole-modulator benches set their minutes from these figures (tran_sndr 150, dc_transfer 80, test_mode 40, wakeup 30, the others 20). CI's own wall time is given with the closing run of each revision below.
 
 | CI run | wall time on 8 cores | verdict |
 |---|---|---|
 | `signoff run` of signoff/palisade.toml, previous revision, clean clone | 1485 s | SIGNOFF OPEN, whole-modulator runs stopping early |
 | `signoff run` of signoff/comparator.toml and signoff/palisade.toml, previous revision, clean clone | 2899 s | SIGNOFF OPEN for both, whole-modulator runs stopping early |
-| `signoff run` of signoff/comparator.toml and signoff/palisade.toml, this revision, clean clone | 6763 s | SIGNOFF OPEN for both, every failing item pending, every run to its end |
+| `signoff run` of signoff/comparator.toml and signoff/palisade.toml, previous revision, clean clone | 6763 s | SIGNOFF OPEN for both, every failing item pending, every run to its end |
+| `.ci/run` whole (install, build, tests and both sign-offs), this revision, clean clone | 4194 s, of which sign-off 4185 s | SIGNOFF OPEN for both, every failing item pending, every run to its end |

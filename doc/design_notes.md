@@ -48,11 +48,13 @@ At ss_cold the DC error was -2.26, 0 and +2.00 %FS at -0.5, 0 and 0.5 of full sc
 
 With every run reaching its end, the wake-up replay found the loop awake 3.80 us after EN at tt, and at ss_cold and ff_hot no clock within the 28 recorded after which both integrators follow the loop equations (wakeup, CI of the previous revision). The first integrator follows its equation within 0.001 of full scale at every corner; the misses are all in the second integrator's update. A least-squares fit of that update's miss over clocks 6 to 26 against the terms of its equation (run outside sign-off on the wakeup runs' own records) shows where:
 
-- ss_cold, previous revision: the miss grew with e[n] (+0.25 e[n]), which the 4.4% short DAC span explains ("Loop gain high at ss_cold: the divider's top switch"). With the divider switch at the string's foot (`signoff sim`, this revision) the miss's spread fell from 0.0116 to 0.0038 of full scale, and what is left fits -0.086 e[n-1], the delayed capacitors' held error that injection_hold reads at ss_cold (about 10%). The run with the input 2 mV off a DAC level now settles, at clock 13 (4.43 us against 3 us); the plain run still has a miss at clock 24.
+- ss_cold, previous revision: the miss grew with e[n] (+0.25 e[n]), which the 4.4% short DAC span explains ("Loop gain high at ss_cold: the divider's top switch"). With the divider switch at the string's foot (`signoff sim`, this revision) the miss's spread fell from 0.0116 to 0.0038 of full scale, and what is left fits -0.086 e[n-1], the delayed capacitors' held error that injection_hold reads at ss_cold (about 10%). With the 5 ns step the run with the input 2 mV off a DAC level settled at clock 13 (4.43 us against 3 us) and the plain run still missed at clock 24; in CI, with the 2 ns step, both miss late (clocks 25 and 26), so what is left sits at the replay's tolerance and moves with the step.
 - ff_hot, both revisions: the miss fits -0.16 to -0.19 e[n], as if the direct injection delivered a sixth less than its 4Cu, while injection_hold reads the delayed capacitors within 1.5% there. V2 also moves by up to 0.014 of full scale during phase 1 of these clocks, when the second integrator should hold, and the move grows with e[n] (about 0.1 e[n]). Only the 12Cu hold capacitor joins the virtual ground in phase 1, so the source of that charge is not found yet.
 - tt, previous revision: no term stands out (the miss's spread is 0.0019 of full scale against the 0.002 floor of the replay), so the tt miss is near the replay's tolerance.
 
-Not fixed: the direct path needs a bench of its own at ff_hot, like injection_hold for the delayed capacitors.
+A copy of the ff_hot wake-up deck that also saved the virtual ground and the hold node (run outside sign-off) shows where the phase-1 move comes from: the 12Cu hold capacitor rejoins the virtual ground holding -0.1 to -3.8 mV, growing with V2, while the virtual ground itself sits at -0.5 to -1.2 mV at the end of either phase, and three times the difference (12Cu over the 4Cu feedback) is the move of V2. The hold switch opens on the late phase-2 edge, about 3 ns after the early edge has put the top plates and the delayed capacitor being dumped onto the virtual ground, so it captures the virtual ground in the middle of that transient. Driving the hold switches from the early phase instead (p2eb for p2b, tried on a copy, not landed) cut the spread of the second integrator's miss at ff_hot from 0.0068 to 0.0045 of full scale, but left the -0.17 e[n] term and the miss at clock 26, so the direct path has a second cause.
+
+Not fixed: the hold switch's phase and the direct path, which needs a bench of its own at ff_hot like injection_hold for the delayed capacitors.
 
 ## Comparator and flash
 
