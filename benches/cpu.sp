@@ -27,11 +27,10 @@ save v(dout9)
 
 * Time the start alone, then the start and the converting clocks; the difference is the clocks
 echo "cpu_phase = start"
-* Hold the step to 2 ns: with 5 ns a DC run at ss_cold stopped 8.75 ns after a rising edge, while the flash decides
-tran 2n $&tstart 0 2n
+tran 2n $&tstart 0 $&tmax
 rusage traniter tranpoints trantime
 echo "cpu_phase = converting"
-tran 2n $&tstop 0 2n
+tran 2n $&tstop 0 $&tmax
 rusage traniter tranpoints trantime
 echo "cpu_clocks = $&clocks"
 .endc

@@ -24,8 +24,7 @@ rinn inns inn 100
 
 .control
 save v(clk) v(en) v(inps) v(inns) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17)
-* Hold the step to 2 ns: with 5 ns a DC run at ss_cold stopped 8.75 ns after a rising edge, while the flash decides
-tran 2n $&tstop 0 2n
+tran 2n $&tstop 0 $&tmax
 let dsum = (v(dout0)+v(dout1)+v(dout2)+v(dout3)+v(dout4)+v(dout5)+v(dout6)+v(dout7)+v(dout8)+v(dout9)+v(dout10)+v(dout11)+v(dout12)+v(dout13)+v(dout14)+v(dout15)+v(dout16)+v(dout17))/v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -30,8 +30,7 @@ rinn inns inn 100
 
 .control
 save i(vsup) i(vbias) i(vint1) i(vint2) i(vinj) i(vphase) i(vdiv) i(vkeep)
-* Hold the step to 2 ns: with 5 ns a DC run at ss_cold stopped 8.75 ns after a rising edge, while the flash decides
-tran 1n $&t1 0 2n
+tran 1n $&t1 0 $&tmax
 meas tran isup avg i(vsup) from=$&t0 to=$&t1
 meas tran ibias avg i(vbias) from=$&t0 to=$&t1
 meas tran iint1 avg i(vint1) from=$&t0 to=$&t1

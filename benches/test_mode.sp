@@ -29,8 +29,7 @@ vinn inn 0 0.4
 
 .control
 save v(clk) v(atps) v(atns) v(dout9) v(dout8) v(dout10) v(vdd)
-* Hold the step to 2 ns: with 5 ns a DC run at ss_cold stopped 8.75 ns after a rising edge, while the flash decides
-tran 2n $&tstop 0 2n
+tran 2n $&tstop 0 $&tmax
 let drive = v(atps)-v(atns)
 let d8 = v(dout8)/v(vdd)
 let d9 = v(dout9)/v(vdd)
