@@ -4,7 +4,7 @@ package require math::fourier
 
 namespace eval ::measure {
     namespace export read_text read_table column sample_at crossing window_mean worst \
-        sndr decimate_levels replay_wakeup
+        sndr decimate_levels replay_wakeup least_squares injection_coefficients
 }
 
 # Read a whole text file, naming what was expected when it is missing
@@ -310,6 +310,119 @@ proc ::measure::replay_wakeup {x y v1 v2 cm1 cm2 relative floor cm_relative} {
         error "measure: the loop never follows its equations (last miss at clock $last_bad of $count)"
     }
     return [expr {max(1, $last_bad + 1)}]
+}
+
+# Solve an overdetermined linear system in the least-squares sense by its normal equations.
+# rows holds one list of regressors a measurement; the result holds one coefficient a regressor.
+proc ::measure::least_squares {rows values} {
+    set count [llength $rows]
+    if {$count == 0 || $count != [llength $values]} {
+        error "measure: least squares needs one value a row, got [llength $values] for $count rows"
+    }
+    set width [llength [lindex $rows 0]]
+    if {$count < $width} {
+        error "measure: least squares needs at least $width rows, got $count"
+    }
+
+    # Build the normal equations
+    for {set i 0} {$i < $width} {incr i} {
+        for {set j 0} {$j <= $width} {incr j} {
+            set normal($i,$j) 0.0
+        }
+    }
+    foreach row $rows value $values {
+        if {[llength $row] != $width} {
+            error "measure: least squares rows differ in length"
+        }
+        foreach entry [list {*}$row $value] {
+            if {![string is double -strict $entry]} {
+                error "measure: least squares entry '$entry' is not a number"
+            }
+        }
+        for {set i 0} {$i < $width} {incr i} {
+            for {set j 0} {$j < $width} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) + [lindex $row $i] * [lindex $row $j]}]
+            }
+            set normal($i,$width) [expr {$normal($i,$width) + [lindex $row $i] * $value}]
+        }
+    }
+
+    # Eliminate with partial pivoting; a pivot far below the diagonal's scale means the
+    # regressors do not separate the coefficients
+    set scale 0.0
+    for {set i 0} {$i < $width} {incr i} {
+        set scale [expr {max($scale, abs($normal($i,$i)))}]
+    }
+    for {set column 0} {$column < $width} {incr column} {
+        set pivot $column
+        for {set i [expr {$column + 1}]} {$i < $width} {incr i} {
+            if {abs($normal($i,$column)) > abs($normal($pivot,$column))} {
+                set pivot $i
+            }
+        }
+        if {abs($normal($pivot,$column)) <= 1e-9 * $scale} {
+            error "measure: least squares is singular, regressor $column is not separated"
+        }
+        for {set j 0} {$j <= $width} {incr j} {
+            set swap $normal($column,$j)
+            set normal($column,$j) $normal($pivot,$j)
+            set normal($pivot,$j) $swap
+        }
+        for {set i [expr {$column + 1}]} {$i < $width} {incr i} {
+            set factor [expr {$normal($i,$column) / $normal($column,$column)}]
+            for {set j $column} {$j <= $width} {incr j} {
+                set normal($i,$j) [expr {$normal($i,$j) - $factor * $normal($column,$j)}]
+            }
+        }
+    }
+    set result [lrepeat $width 0.0]
+    for {set i [expr {$width - 1}]} {$i >= 0} {incr i -1} {
+        set sum $normal($i,$width)
+        for {set j [expr {$i + 1}]} {$j < $width} {incr j} {
+            set sum [expr {$sum - $normal($i,$j) * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / $normal($i,$i)}]
+    }
+    return $result
+}
+
+# Split the second integrator's update into its direct and delayed injection paths.
+# Each list holds one value a clock: errors e[n] = V2[n] - Y[n]/2, levels V2[n], updates the
+# change of V2 over the clock less every other branch's share, and used 1 for a clock to fit.
+# The fit is update[n] = offset + leak V2[n] + direct e[n] - delayed e[n-1], so a record must
+# hold V2 at more than one level to tell the leak from the delayed path. Ideal paths read 1 and 1.
+proc ::measure::injection_coefficients {errors levels updates used} {
+    set count [llength $errors]
+    foreach name {levels updates used} {
+        if {[llength [set $name]] != $count} {
+            error "measure: injection fit needs equal records, $name has [llength [set $name]] of $count"
+        }
+    }
+    set rows {}
+    set values {}
+    for {set n 1} {$n < $count} {incr n} {
+        if {![lindex $used $n]} {
+            continue
+        }
+        lappend rows [list 1.0 [lindex $levels $n] [lindex $errors $n] [expr {-[lindex $errors $n-1]}]]
+        lappend values [lindex $updates $n]
+    }
+    if {[llength $rows] < 8} {
+        error "measure: injection fit needs at least 8 clocks, got [llength $rows]"
+    }
+    set fit [least_squares $rows $values]
+    lassign $fit offset leak direct delayed
+
+    set square 0.0
+    foreach row $rows value $values {
+        set fitted 0.0
+        foreach entry $row coefficient $fit {
+            set fitted [expr {$fitted + $entry * $coefficient}]
+        }
+        set square [expr {$square + ($value - $fitted) ** 2}]
+    }
+    return [dict create direct $direct delayed $delayed leak $leak offset $offset \
+        clocks [llength $rows] residual [expr {sqrt($square / [llength $rows])}]]
 }
 
 package provide palisade::measure 1.0

@@ -204,6 +204,44 @@ proc figure_test_mode {} {
     puts [format "test_error_mv = %.3f" [expr {1e3 * abs($threshold - $tap)}]]
 }
 
+# Direct and delayed injection paths apart, from a run that holds the error's sign for whole
+# cycles at three levels of V2. V2, the Y/2 level and V1 are read at each falling edge, where
+# phase 1 ends; clocks whose V1 steps V2 to the next level are left out of the fit.
+proc figure_balance {} {
+    set table [load_run injection_balance]
+    set times [measure::column $table time]
+    set clock [measure::column $table v(clk)]
+    set high [tcl::mathfunc::max {*}$clock]
+    set reset [measure::column $table v(rstb)]
+    set release [lindex [measure::crossing $times $reset [expr {$high / 2.0}] rise] 0]
+    set falls [measure::crossing $times $clock [expr {$high / 2.0}] fall [expr {$release + 312.5e-9}] 0]
+    if {[llength $falls] < 12} {
+        error "post: injection balance needs at least 12 clocks after the release, got [llength $falls]"
+    }
+    set v2 [measure::sample_at $times [measure::column $table v2d] $falls]
+    set level [measure::sample_at $times [measure::column $table hd] $falls]
+    set v1 [measure::sample_at $times [measure::column $table v1d] $falls]
+
+    set errors {}
+    set updates {}
+    set used {}
+    foreach now [lrange $v2 0 end-1] next [lrange $v2 1 end] half [lrange $level 0 end-1] step [lrange $v1 0 end-1] {
+        lappend errors [expr {$now - $half}]
+        lappend updates [expr {$next - $now - $step}]
+        lappend used [expr {abs($step) < 0.01}]
+    }
+    set fit [measure::injection_coefficients $errors [lrange $v2 0 end-1] $updates $used]
+    set direct [dict get $fit direct]
+    set delayed [dict get $fit delayed]
+    puts [format "inj_clocks = %d" [dict get $fit clocks]]
+    puts [format "inj_direct = %.4f" $direct]
+    puts [format "inj_delayed = %.4f" $delayed]
+    puts [format "inj_difference_pct = %.3f" [expr {100.0 * ($direct - $delayed) / $delayed}]]
+    puts [format "inj_imbalance_pct = %.3f" [expr {100.0 * abs($direct - $delayed) / abs($delayed)}]]
+    puts [format "inj_leak = %.5f" [dict get $fit leak]]
+    puts [format "inj_residual_mv = %.4f" [expr {1e3 * [dict get $fit residual]}]]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set figure [lindex $argv 0]
     switch -- $figure {
@@ -211,6 +249,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         dc {figure_dc}
         wakeup {figure_wakeup}
         hold {figure_hold}
+        balance {figure_balance}
         test_mode {figure_test_mode}
         default {
             puts stderr "post: unknown figure '$figure'"

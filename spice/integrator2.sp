@@ -48,8 +48,10 @@ xcfn2 vgn outn cap_cmim w=10.33u l=10.33u
 * Load the virtual ground outside phase 2
 * With its input capacitors away the feedback factor would rise about fourfold in phase 1,
 * so 12Cu here keeps both phases' loop bandwidths close and the hold phase stable.
-xshp vgp p2b hp vss sg13_lv_nmos w=2u l=0.13u
-xshn vgn p2b hn vss sg13_lv_nmos w=2u l=0.13u
+* It leaves on the early edge, before the input capacitors arrive, so it keeps the settled
+* phase-1 virtual ground and not the transient of their arrival.
+xshp vgp p2eb hp vss sg13_lv_nmos w=2u l=0.13u
+xshn vgn p2eb hn vss sg13_lv_nmos w=2u l=0.13u
 xchp1 hp vss cap_cmim w=10.33u l=10.33u
 xchp2 hp vss cap_cmim w=10.33u l=10.33u
 xchp3 hp vss cap_cmim w=10.33u l=10.33u

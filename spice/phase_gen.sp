@@ -134,9 +134,11 @@ xk5i done_b k5 vddg vddg sg13_lv_pmos w=0.45u l=0.13u
 xk5c k5 vss cap_cmim w=3u l=3u
 
 * Clock the comparators from the edge before release; RSTL never holds them
-xccp1 clkc gclkb cc vddg sg13_lv_pmos w=2u l=0.13u
+* The clock is taken after the late-phase ramp, so the tails start after the second integrator's
+* virtual-ground switches have opened; the tails pull about 0.2 pC a side from V2.
+xccp1 clkc c2b cc vddg sg13_lv_pmos w=2u l=0.13u
 xccp2 cc k4 vddg vddg sg13_lv_pmos w=2u l=0.13u
-xccn1 clkc gclkb vss vss sg13_lv_nmos w=0.75u l=0.13u
+xccn1 clkc c2b vss vss sg13_lv_nmos w=0.75u l=0.13u
 xccn2 clkc k4 vss vss sg13_lv_nmos w=0.75u l=0.13u
 
 * Hold the loop in reset until release and while RSTL is high; always on, so reset holds in power-down

@@ -243,5 +243,78 @@ test replay-10 {a settling over several clocks wakes later still} -body {
     measure::replay_wakeup {*}[loop_records::lists $record] 0.01 0.002 0.01
 } -result 16
 
+# Least squares and the injection fit
+test least_squares-1 {recovers an exact line through three points} -body {
+    lmap value [measure::least_squares {{1 0} {1 1} {1 2}} {1 3 5}] {format %.6f $value}
+} -result {1.000000 2.000000}
+
+test least_squares-2 {columns that repeat each other fail} -body {
+    measure::least_squares {{1 2} {2 4} {3 6}} {1 2 3}
+} -returnCodes error -match glob -result {*singular*}
+
+test least_squares-3 {a value short of the rows fails} -body {
+    measure::least_squares {{1 0} {0 1}} {1}
+} -returnCodes error -match glob -result {*one value a row*}
+
+test least_squares-4 {a garbled entry fails} -body {
+    measure::least_squares {{1 0} {0 x} {1 1}} {1 2 3}
+} -returnCodes error -match glob -result {*not a number*}
+
+# Updates of a loop with the given paths and leak, holding e at +20, 0 and -20 mV around
+# each of the given levels of V2
+proc injection_record {direct delayed leak bases} {
+    set errors {0.0}
+    set levels {0.0}
+    set used {0}
+    set v2 0.0
+    foreach base $bases {
+        lappend errors 0.0
+        lappend levels $v2
+        lappend used 0
+        set v2 $base
+        foreach error {0.02 0.02 0.0 -0.02 0.0} {
+            lappend errors $error
+            lappend levels $v2
+            lappend used 1
+        }
+    }
+    set updates {}
+    set previous 0.0
+    foreach error $errors level $levels {
+        lappend updates [expr {0.001 + $leak * $level + $direct * $error - $delayed * $previous}]
+        set previous $error
+    }
+    return [list $errors $levels $updates $used]
+}
+
+proc rounded {fit} {
+    lmap name {direct delayed leak} {format %.4f [dict get $fit $name]}
+}
+
+test injection-1 {balanced paths read 1 and 1 with no leak} -body {
+    rounded [measure::injection_coefficients {*}[injection_record 1.0 1.0 0.0 {0.0 0.15 -0.15}]]
+} -result {1.0000 1.0000 0.0000}
+
+test injection-2 {a weak direct path is told from a weak delayed one} -body {
+    list [rounded [measure::injection_coefficients {*}[injection_record 0.95 1.0 0.0 {0.0 0.15 -0.15}]]] \
+         [rounded [measure::injection_coefficients {*}[injection_record 1.0 0.95 0.0 {0.0 0.15 -0.15}]]]
+} -result {{0.9500 1.0000 0.0000} {1.0000 0.9500 0.0000}}
+
+test injection-3 {a leak of V2 is told from the delayed path} -body {
+    rounded [measure::injection_coefficients {*}[injection_record 0.97 1.02 -0.03 {0.0 0.15 -0.15}]]
+} -result {0.9700 1.0200 -0.0300}
+
+test injection-4 {V2 held near one level cannot tell the leak from the delayed path} -body {
+    measure::injection_coefficients {*}[injection_record 1.0 1.0 0.0 {0.0 0.0}]
+} -returnCodes error -match glob -result {*singular*}
+
+test injection-5 {records of unequal length fail} -body {
+    measure::injection_coefficients {0 0.02 0.02} {0 0 0} {0 0.02} {1 1 1}
+} -returnCodes error -match glob -result {*equal records*}
+
+test injection-6 {too few clocks to fit fail} -body {
+    measure::injection_coefficients {0 0.02 0 -0.02} {0 0 0.02 0} {0.02 -0.02 -0.02 0.02} {1 1 1 1}
+} -returnCodes error -match glob -result {*at least 8 clocks*}
+
 removeDirectory measure_scratch
 cleanupTests

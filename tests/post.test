@@ -176,5 +176,65 @@ test test_mode-5 {a missing column fails} -body {
     figure_test_mode
 } -returnCodes error -match glob -result {*no column*}
 
+# Injection balance run: the loop released at 1 us, errors held for whole cycles around three
+# levels of V2, V1 stepping V2 between them
+proc balance_cycles {direct delayed leak} {
+    set plan {}
+    foreach step {0.0 0.15 -0.3} {
+        if {$step != 0.0} {
+            lappend plan [list $step 0.0]
+        }
+        foreach error {0.02 0.02 0.0 -0.02 0.0} {
+            lappend plan [list 0.0 $error]
+        }
+    }
+    lappend plan {0.0 0.0}
+    set v2 0.0
+    set previous 0.0
+    set cycles {}
+    for {set n 0} {$n < 5} {incr n} {
+        lappend cycles [list 0.0 0.0 0.0]
+    }
+    foreach entry $plan {
+        lassign $entry step error
+        lappend cycles [list $step $v2 [expr {$v2 - $error}]]
+        set v2 [expr {$v2 + $step + $direct * $error - $delayed * $previous + $leak * $v2 + 0.001}]
+        set previous $error
+    }
+    return $cycles
+}
+
+proc balance_columns {cycles time} {
+    set period 312.5e-9
+    set index [expr {min(int(floor($time / $period)), [llength $cycles] - 1)}]
+    set reset [expr {$time < 1e-6 ? 0.0 : 1.2}]
+    lassign [lindex $cycles $index] step v2 level
+    return "$reset $step $v2 $level"
+}
+
+set balance_names {v(rstb) v1d v2d hd}
+
+test balance-1 {balanced paths read 1 and 1 and no difference} -body {
+    write_run injection_balance $balance_names 23 [list balance_columns [balance_cycles 1.0 1.0 0.0]]
+    figure_balance
+} -match regexp -output {^inj_clocks = 15\ninj_direct = 1\.0000\ninj_delayed = 1\.0000\ninj_difference_pct = -?0\.000\ninj_imbalance_pct = 0\.000\ninj_leak = -?0\.00000\ninj_residual_mv = 0\.0000\n$}
+
+test balance-2 {a direct path 5% weak reads -5%, a delayed one 5% weak +5.3%, each beside a leak} -body {
+    write_run injection_balance $balance_names 23 [list balance_columns [balance_cycles 0.95 1.0 -0.03]]
+    figure_balance
+    write_run injection_balance $balance_names 23 [list balance_columns [balance_cycles 1.0 0.95 -0.03]]
+    figure_balance
+} -match regexp -output {inj_direct = 0\.9500\ninj_delayed = 1\.0000\ninj_difference_pct = -5\.000\ninj_imbalance_pct = 5\.000\ninj_leak = -0\.03000\n.*inj_direct = 1\.0000\ninj_delayed = 0\.9500\ninj_difference_pct = 5\.263\ninj_imbalance_pct = 5\.263\ninj_leak = -0\.03000\n}
+
+test balance-3 {a record cut before its blocks fails} -body {
+    write_run injection_balance $balance_names 6 [list balance_columns [balance_cycles 1.0 1.0 0.0]]
+    figure_balance
+} -returnCodes error -match glob -result {*at least 12 clocks*}
+
+test balance-4 {a table without the Y/2 level fails} -body {
+    write_run injection_balance {v(rstb) v1d v2d} 23 {apply {{time} {expr {$time < 1e-6 ? "0.0 0.0 0.0" : "1.2 0.0 0.0"}}}}
+    figure_balance
+} -returnCodes error -match glob -result {*no column 'hd'*}
+
 removeDirectory post_scratch
 cleanupTests
