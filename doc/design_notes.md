@@ -54,7 +54,47 @@ With every run reaching its end, the wake-up replay found the loop awake 3.80 us
 
 A copy of the ff_hot wake-up deck that also saved the virtual ground and the hold node (run outside sign-off) shows where the phase-1 move comes from: the 12Cu hold capacitor rejoins the virtual ground holding -0.1 to -3.8 mV, growing with V2, while the virtual ground itself sits at -0.5 to -1.2 mV at the end of either phase, and three times the difference (12Cu over the 4Cu feedback) is the move of V2. The hold switch opens on the late phase-2 edge, about 3 ns after the early edge has put the top plates and the delayed capacitor being dumped onto the virtual ground, so it captures the virtual ground in the middle of that transient. Driving the hold switches from the early phase instead (p2eb for p2b, tried on a copy, not landed) cut the spread of the second integrator's miss at ff_hot from 0.0068 to 0.0045 of full scale, but left the -0.17 e[n] term and the miss at clock 26, so the direct path has a second cause.
 
-Not fixed: the hold switch's phase and the direct path, which needs a bench of its own at ff_hot like injection_hold for the delayed capacitors.
+The hold switch now takes the early phase, and the two paths have a bench of their own ("Injection paths measured apart", below).
+
+### Flash tails started as the virtual ground opened
+
+The comparator clock came from the gated clock through one NOR gate, in parallel with the p2e driver, so the 18 comparator tails started to conduct 70 ps (tt) and 39 ps (ff_hot) after the second integrator's virtual-ground switches had opened. Any of the 0.2 pC a side that the tails pull from V2 and that the integrator catches before its virtual ground is isolated is an injection error. The NOR now takes c2b, the output of the late-phase ramp, in place of the gated clock, so the flash fires together with the late phase-2 edge. This reuses the existing slow ramp, adds no device and no stage in series, and the comparator clock's falling edge moves by the same few nanoseconds inside the non-overlap.
+
+The phase_gen bench now carries the flash's clock inverter and, merged by symmetry, its 18 tails, tail capacitors, rhigh release lines and reset gates on each run's comparator clock. Its figure flash_lag_ns is the time from p2e falling through half the supply to clkb falling through 80% of it, where a tail is still below its threshold:
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| flash_lag_ns | 4.58 | 2.40 | 1.43 |
+| nonoverlap_ns | 19.48 | 9.92 | 6.61 |
+| release_min_us | 1.728 | 1.723 | 1.567 |
+| runt_pulses | 0 | 0 | 0 |
+
+(phase_gen, `signoff sim`, schematic, about 40 s a corner). phase_uw now includes the flash clock line, which draws its charge through the same header: 29.7 uW at ff_hot against 28.0 uW without it.
+
+### Injection paths measured apart
+
+The injection_balance bench runs the second integrator with its OTA, the injection network, the divider and the clocked flash on V2, with the real phase generator and bias. An ideal source stands in for the tap selection's Y/2 level through 3.3 kohm. It holds e = V2 - Y/2 at +20, 0 or -20 mV for whole cycles, in three blocks with V2 near 0, +0.15 V and -0.15 V, and V1 - Y steps V2 between the blocks. The post reads V2, Y/2 and V1 at each falling clock edge and fits each clock's update to an offset, a leak of V2 and the two paths, update = offset + leak V2[n] + direct e[n] - delayed e[n-1]. The steps of V1 are left out of the fit. Ideal paths read 1 and 1, so the coefficients are charge delivered per phase against the capacitor's own charge, and the model can take inj_direct and inj_delayed from the same run.
+
+| figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| inj_direct | 0.9868 | 0.9847 | 0.9820 |
+| inj_delayed | 1.0034 | 1.0004 | 0.9570 |
+| inj_imbalance_pct | 1.656 | 1.565 | 2.611 |
+| inj_leak (of V2, a clock) | -0.0170 | -0.0157 | -0.0380 |
+| fit residual, mV | 1.57 | 1.02 | 1.37 |
+
+(injection_balance, `signoff sim`, schematic, CI's options, 25 clocks: about 240 s and 18,000 to 20,000 timepoints a run at every corner.) A first run at tt with reltol=1e-4, V2 blocks at +/-0.25 V, the hold switch still on the late edge and a fit without the leak term read -3.2% with a residual of 1.3 mV. The same record fitted with the leak reads 1.0042 and 1.0211 (-1.65%), so the leak term matters and the tolerance moved the imbalance by less than 0.1 point.
+
+Every corner meets the 5% row. At tt and ss_cold the direct path is 1.6% weaker than the delayed one, at ff_hot 2.6% stronger. The fit's residual of 1 to 1.4 mV is larger than its 0.2 mV floor, and the leak is large. The second integrator loses 1.6% (tt) to 3.8% (ff_hot) of V2 every clock, more than the OTA's DC gain (56.1 and 52.5 dB, ota_loop) accounts for, which by the capacitor ratios is about 1% a clock. The ff_hot wake-up records fit the same leak (-0.036 V2), so it is the loop's own.
+
+### The flash kick shrinks V2 at the decision
+
+In the injection_balance records (the first tt run and the ff_hot run) and the ff_hot wake-up record, V2 dips within 4 ns of the rising edge by 16% of its own value at tt and 20% at ff_hot, in proportion to V2, and recovers within about 20 ns. The dip falls where the comparators decide, so the flash reads about 0.8 V2. A quantizer gain that low does not break the loop equations, which use the decisions taken, but it makes e = V2 - Y/2 reach 0.14 of full scale at ff_hot against the half step of 0.056, and every injection and leak error grows with e. A dip in proportion to V2 fits the kick of the input pairs, whose gate charge at the tail's edge depends on the side of its threshold each comparator's V2 lies on. A copy of the ff_hot balance deck with the flash's clock held low (run outside sign-off, 180 s) confirms the flash as the cause. Without its clock V2 moves by less than 0.3% of itself within 6 ns of the edge, the fit reads 0.9814 and 0.9979 (-1.65%, as at tt and ss_cold), the leak falls from -0.038 to -0.0157 and the residual from 1.37 to 0.75 mV. With the clock, V2 also ends phase 1 1 to 2% of itself short of its value before the kick, and that loss is the extra leak. So at ff_hot the kick costs 4% of the delayed path in the fit and 2.2% of V2 a clock. Whether the dip was as large while the tails started with p2e was not measured. The kick belongs to the comparator and the flash, which are not changed here. A kick that stays common-mode, or a threshold that does not follow the source impedance (the comparator review's finding on the trim path), would remove both the quantizer's gain loss and this leak.
+
+### Wake-up at ff_hot, attempt 1: flash clock after the late ramp, hold switch on the early edge
+
+The 12Cu hold capacitor's switches now take p2eb in place of p2b, so the capacitor leaves the virtual ground before the input capacitors arrive and keeps the settled phase-1 value. With this and the comparator clock above, both ff_hot wake-up runs still find no settled clock: the run with the input 2 mV off a DAC level and the plain run both last miss at clock 24 of 28 (against 25 and 26 in the previous revision's CI), in the second integrator's update only, while the first integrator follows within 0.0008 of full scale (wakeup, `signoff sim`, schematic, 378 s and 22,500 timepoints a run). A fit of the plain run's miss over clocks 6 to 26 reads -0.085 e[n], -0.016 e[n-1] and -0.036 V2 with a spread of 0.0016, against -0.16 to -0.19 e[n] before. The balance bench puts the two paths within 2.6% of each other at ff_hot, so the -0.085 e[n] term is not a weak direct path. With the flash reading about 0.8 V2, e follows V2 in this record, so the fit cannot hold e[n] and the leak of V2 fully apart. The remaining misses come from the flash kick ("The flash kick shrinks V2 at the decision"), which lies outside the blocks changed here, so no second attempt was made on the wake-up rows. The three enable-phase runs at ff_hot were stopped. None of these changes adds or removes a device, so the modulator keeps its 911 MOS; `make cpu` was not rerun, so the cost of the flash now firing a few nanoseconds after p2e, beside the late phase-2 edge, is not measured.
+
 
 ## Comparator and flash
 
