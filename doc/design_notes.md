@@ -89,7 +89,7 @@ Every corner meets the 5% row. At tt and ss_cold the direct path is 1.6% weaker 
 
 ### The flash kick shrinks V2 at the decision
 
-In the injection_balance records (the first tt run and the ff_hot run) and the ff_hot wake-up record, V2 dips within 4 ns of the rising edge by 16% of its own value at tt and 20% at ff_hot, in proportion to V2, and recovers within about 20 ns. The dip falls where the comparators decide, so the flash reads about 0.8 V2. A quantizer gain that low does not break the loop equations, which use the decisions taken, but it makes e = V2 - Y/2 reach 0.14 of full scale at ff_hot against the half step of 0.056, and every injection and leak error grows with e. A dip in proportion to V2 fits the kick of the input pairs, whose gate charge at the tail's edge depends on the side of its threshold each comparator's V2 lies on. A copy of the ff_hot balance deck with the flash's clock held low (run outside sign-off, 180 s) confirms the flash as the cause. Without its clock V2 moves by less than 0.3% of itself within 6 ns of the edge, the fit reads 0.9814 and 0.9979 (-1.65%, as at tt and ss_cold), the leak falls from -0.038 to -0.0157 and the residual from 1.37 to 0.75 mV. With the clock, V2 also ends phase 1 1 to 2% of itself short of its value before the kick, and that loss is the extra leak. So at ff_hot the kick costs 4% of the delayed path in the fit and 2.2% of V2 a clock. The same tt balance deck with the comparator clock put back on the gated clock (run outside sign-off, 217 s) dips by 18% as well, 1 ns after the edge, so the dip is not new. There, however, V2 then rises by about 7% of itself during phase 1 (0.1447 to 0.1552 V), because the kick reaches the virtual ground while the input capacitors are still on it, against 0.5% with the flash clock after the late ramp. Over the whole clock the old timing read 0.9881 and 0.9967 (-0.86%) with a leak of -0.0193, against 0.9847 and 1.0004 (-1.57%) and -0.0157 now, so the phase-1 move is mostly taken back in phase 2. The kick belongs to the comparator and the flash, which are not changed here. A kick that stays common-mode, or a threshold that does not follow the source impedance (the comparator review's finding on the trim path), would remove both the quantizer's gain loss and this leak.
+In the injection_balance records (the first tt run and the ff_hot run) and the ff_hot wake-up record, V2 dips within 4 ns of the rising edge by 16% of its own value at tt and 20% at ff_hot, in proportion to V2, and recovers within about 20 ns. The dip falls where the comparators decide, so the flash reads about 0.8 V2. A quantizer gain that low does not break the loop equations, which use the decisions taken, but it makes e = V2 - Y/2 reach 0.14 of full scale at ff_hot against the half step of 0.056, and every injection and leak error grows with e. A dip in proportion to V2 fits the kick of the input pairs, whose gate charge at the tail's edge depends on the side of its threshold each comparator's V2 lies on. A copy of the ff_hot balance deck with the flash's clock held low (run outside sign-off, 180 s) confirms the flash as the cause. Without its clock V2 moves by less than 0.3% of itself within 6 ns of the edge, the fit reads 0.9814 and 0.9979 (-1.65%, as at tt and ss_cold), the leak falls from -0.038 to -0.0157 and the residual from 1.37 to 0.75 mV. With the clock, V2 also ends phase 1 1 to 2% of itself short of its value before the kick, and that loss is the extra leak. So at ff_hot the kick costs 4% of the delayed path in the fit and 2.2% of V2 a clock. The same tt balance deck with the comparator clock put back on the gated clock (run outside sign-off, 217 s) dips by 18% as well, 1 ns after the edge, so the dip is not new. There, however, V2 then rises by about 7% of itself during phase 1 (0.1447 to 0.1552 V), because the kick reaches the virtual ground while the input capacitors are still on it, against 0.5% with the flash clock after the late ramp. Over the whole clock the old timing read 0.9881 and 0.9967 (-0.86%) with a leak of -0.0193, against 0.9847 and 1.0004 (-1.57%) and -0.0157 now, so the phase-1 move is mostly taken back in phase 2. The kick belongs to the comparator and the flash, which are not changed here. A kick that stays common-mode, or a threshold that does not follow the source impedance of V2, would remove both the quantizer's gain loss and this leak.
 
 ### Wake-up at ff_hot, attempt 1: flash clock after the late ramp, hold switch on the early edge
 
