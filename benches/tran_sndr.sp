@@ -24,11 +24,13 @@ rinn inns inn 100
 
 .control
 save v(clk) v(en) v(inps) v(inns) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(dout16) v(dout17)
+save v(xdut.xcore.v1p) v(xdut.xcore.v1n)
 tran 2n $&tstop 0 $&tmax
 let dsum = (v(dout0)+v(dout1)+v(dout2)+v(dout3)+v(dout4)+v(dout5)+v(dout6)+v(dout7)+v(dout8)+v(dout9)+v(dout10)+v(dout11)+v(dout12)+v(dout13)+v(dout14)+v(dout15)+v(dout16)+v(dout17))/v(vdd)
+let v1d = (v(xdut.xcore.v1p)-v(xdut.xcore.v1n))/0.8
 set wr_singlescale
 set wr_vecnames
-wrdata tran_sndr.txt v(clk) v(en) v(inps) v(inns) dsum
+wrdata tran_sndr.txt v(clk) v(en) v(inps) v(inns) dsum v1d
 rusage traniter tranpoints trantime
 .endc
 .end

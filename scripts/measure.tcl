@@ -1,10 +1,11 @@
 # Waveform measurements
 package require Tcl 8.6
 package require math::fourier
+package require math::linearalgebra
 
 namespace eval ::measure {
     namespace export read_text read_table column sample_at crossing window_mean worst \
-        sndr decimate_levels replay_wakeup
+        sndr decimate_levels replay_wakeup line_fit level_residuals replay_levels
 }
 
 # Read a whole text file, naming what was expected when it is missing
@@ -310,6 +311,119 @@ proc ::measure::replay_wakeup {x y v1 v2 cm1 cm2 relative floor cm_relative} {
         error "measure: the loop never follows its equations (last miss at clock $last_bad of $count)"
     }
     return [expr {max(1, $last_bad + 1)}]
+}
+
+# Fit values = offset + slope * positions by least squares, returned as {offset slope}
+proc ::measure::line_fit {positions values} {
+    set count [llength $positions]
+    if {$count != [llength $values]} {
+        error "measure: line_fit needs equal lists, got $count positions and [llength $values] values"
+    }
+    if {[llength [lsort -unique -real $positions]] < 2} {
+        error "measure: line_fit needs at least two distinct positions"
+    }
+    set mean_x [expr {[tcl::mathop::+ {*}$positions] / double($count)}]
+    set mean_y [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $positions y $values {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$mean_y - $slope * $mean_x}] $slope]
+}
+
+# Take the best gain and offset out of a value per level; returns a dict of level to residual
+proc ::measure::level_residuals {levels values} {
+    if {[llength $levels] < 3} {
+        error "measure: a gain and offset fit needs at least three levels, got [llength $levels]"
+    }
+    lassign [line_fit $levels $values] offset slope
+    set residuals [dict create]
+    foreach level $levels value $values {
+        dict set residuals $level [expr {$value - $offset - $slope * $level}]
+    }
+    return $residuals
+}
+
+# Replay the first integrator's update V1[n+1] = V1[n] + X[n]/2 - Y[n]/2 from values taken at
+# the falling clock edges, in full-scale units, and fit its miss with an input gain term and
+# one term per level. Levels met fewer than min_count times get no term and their clocks are
+# left out. Returns a dict: input_gain (relative), terms (level to term, in full scale of V1),
+# dac_mv (level to the DAC error in mV differential that the term stands for, after the best
+# gain and offset over the levels are taken out) and clocks (the count fitted).
+proc ::measure::replay_levels {x y v1 {min_count 3}} {
+    set count [llength $x]
+    foreach name {y v1} {
+        if {[llength [set $name]] != $count} {
+            error "measure: replay needs equal records, $name has [llength [set $name]] of $count"
+        }
+    }
+    if {$count < 32} {
+        error "measure: a level replay needs at least 32 clocks, got $count"
+    }
+    foreach list [list $x $y $v1] {
+        foreach value $list {
+            if {![string is double -strict $value]} {
+                error "measure: replay of a non-number '$value'"
+            }
+        }
+    }
+
+    # Count the levels, codes q = 9 Y
+    set codes {}
+    foreach value [lrange $y 0 end-1] {
+        set code [expr {round(9.0 * $value)}]
+        if {abs(9.0 * $value - $code) > 1e-6 || abs($code) > 9} {
+            error "measure: level $value is not a quantizer level"
+        }
+        lappend codes $code
+        dict incr seen $code
+    }
+    set kept [lsort -integer [dict keys [dict filter $seen script {code times} {expr {$times >= $min_count}}]]]
+    if {[llength $kept] < 3} {
+        error "measure: only [llength $kept] levels met $min_count times or more"
+    }
+
+    # Build the normal equations of miss = g X + sum of a(q) [Y = q]
+    set width [expr {[llength $kept] + 1}]
+    set normal [math::linearalgebra::mkMatrix $width $width 0.0]
+    set right [math::linearalgebra::mkVector $width 0.0]
+    set fitted 0
+    for {set n 0} {$n < $count - 1} {incr n} {
+        set column [lsearch -exact $kept [lindex $codes $n]]
+        if {$column < 0} {
+            continue
+        }
+        set xn [lindex $x $n]
+        set miss [expr {[lindex $v1 $n+1] - [lindex $v1 $n] - ($xn - [lindex $y $n]) / 2.0}]
+        set row [lrepeat $width 0.0]
+        lset row 0 $xn
+        lset row [expr {$column + 1}] 1.0
+        for {set i 0} {$i < $width} {incr i} {
+            set ri [lindex $row $i]
+            if {$ri == 0.0} {
+                continue
+            }
+            lset right $i [expr {[lindex $right $i] + $ri * $miss}]
+            for {set j 0} {$j < $width} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + $ri * [lindex $row $j]}]
+            }
+        }
+        incr fitted
+    }
+    set solution [math::linearalgebra::solveGauss $normal $right]
+
+    # A DAC error of d volts differential at level Y moves V1 by -d / (2 VREF)
+    set terms [dict create]
+    set errors {}
+    foreach code $kept value [lrange $solution 1 end] {
+        dict set terms $code $value
+        lappend errors [expr {-1600.0 * $value}]
+    }
+    return [dict create input_gain [expr {2.0 * [lindex $solution 0]}] terms $terms \
+        dac_mv [level_residuals $kept $errors] clocks $fitted]
 }
 
 package provide palisade::measure 1.0

@@ -243,5 +243,88 @@ test replay-10 {a settling over several clocks wakes later still} -body {
     measure::replay_wakeup {*}[loop_records::lists $record] 0.01 0.002 0.01
 } -result 16
 
+# Gain and offset fits
+test line_fit-1 {a straight line is found exactly} -body {
+    lmap value [measure::line_fit {1 2 3} {3 5 7}] {format %.6f $value}
+} -result {1.000000 2.000000}
+
+test line_fit-2 {a single position fails} -body {
+    measure::line_fit {2 2 2} {1 2 3}
+} -returnCodes error -match glob -result {*two distinct*}
+
+test level_residuals-1 {a gain and offset alone leave no residual} -body {
+    set residuals [measure::level_residuals {-2 -1 0 1 2} {-0.9 -0.4 0.1 0.6 1.1}]
+    expr {abs([measure::worst [dict values $residuals]]) < 1e-12}
+} -result 1
+
+test level_residuals-2 {one level off by 1 keeps most of it, with its sign} -body {
+    set residuals [measure::level_residuals {-2 -1 0 1 2} {0 0 0 -1 0}]
+    format %.4f [dict get $residuals 1]
+} -result -0.7000
+
+# Per-level replay of the first integrator
+set replay_errors [dict create 3 0.45 4 0.45 -3 -0.45 -4 -0.45]
+
+# The residual that the injected error leaves after a gain and offset over the same levels
+proc expected_residuals {levels errors} {
+    set values [lmap level $levels {expr {[dict exists $errors $level] ? [dict get $errors $level] : 0.0}}]
+    return [measure::level_residuals $levels $values]
+}
+
+proc replay_of {record} {
+    measure::replay_levels [dict get $record x] [dict get $record y] [dict get $record v1]
+}
+
+test replay_levels-1 {an ideal loop record with 0.45 mV at levels +/-3 and +/-4 reads it within 10%} -body {
+    set record [loop_records::with_dac_error [loop_records::run 256 [expr {pow(10, -4 / 20.0)}] 2] $replay_errors]
+    set found [dict get [replay_of $record] dac_mv]
+    set expected [expected_residuals [dict keys $found] $replay_errors]
+    set ratio [expr {[dict get $found 3] / [dict get $expected 3]}]
+    list [expr {abs([dict get $expected 3]) > 0.3}] [expr {abs($ratio - 1.0) < 0.1}] [expr {[dict get $found 3] > 0}]
+} -result {1 1 1}
+
+test replay_levels-2 {the same error with its sign swapped reads negative at +3 and positive at -3} -body {
+    set swapped [dict map {level error} $replay_errors {expr {-$error}}]
+    set record [loop_records::with_dac_error [loop_records::run 256 [expr {pow(10, -4 / 20.0)}] 2] $swapped]
+    set found [dict get [replay_of $record] dac_mv]
+    set expected [expected_residuals [dict keys $found] $swapped]
+    list [expr {abs([dict get $found 3] / [dict get $expected 3] - 1.0) < 0.1}] \
+        [expr {[dict get $found 3] < 0}] [expr {[dict get $found -3] > 0}]
+} -result {1 1 1}
+
+test replay_levels-3 {an input gain error of 0.4% is read apart from the levels} -body {
+    set record [loop_records::with_dac_error [loop_records::run 256 [expr {pow(10, -4 / 20.0)}] 2] $replay_errors 0.004]
+    set replay [replay_of $record]
+    set expected [expected_residuals [dict keys [dict get $replay dac_mv]] $replay_errors]
+    list [format %.4f [dict get $replay input_gain]] \
+        [expr {abs([dict get $replay dac_mv 3] / [dict get $expected 3] - 1.0) < 0.1}]
+} -result {0.0040 1}
+
+test replay_levels-4 {the ideal loop reads no level error} -body {
+    set replay [replay_of [loop_records::run 256 [expr {pow(10, -4 / 20.0)}] 2]]
+    set worst [measure::worst [dict values [dict get $replay dac_mv]]]
+    expr {abs($worst) < 1e-6}
+} -result 1
+
+test replay_levels-5 {a truncated V1 record fails} -body {
+    set record [loop_records::run 256 [expr {pow(10, -4 / 20.0)}] 2]
+    measure::replay_levels [dict get $record x] [dict get $record y] [lrange [dict get $record v1] 0 end-10]
+} -returnCodes error -match glob -result {*v1 has 246 of 256*}
+
+test replay_levels-6 {a garbled sample fails} -body {
+    set record [loop_records::run 256 [expr {pow(10, -4 / 20.0)}] 2]
+    measure::replay_levels [dict get $record x] [dict get $record y] [lreplace [dict get $record v1] 40 40 nan?]
+} -returnCodes error -match glob -result {*non-number*}
+
+test replay_levels-7 {a level that is not a quantizer level fails} -body {
+    set record [loop_records::run 256 [expr {pow(10, -4 / 20.0)}] 2]
+    measure::replay_levels [dict get $record x] [lreplace [dict get $record y] 7 7 0.05] [dict get $record v1]
+} -returnCodes error -match glob -result {*not a quantizer level*}
+
+test replay_levels-8 {a record of 20 clocks fails} -body {
+    set record [loop_records::run 20 0.5 1]
+    replay_of $record
+} -returnCodes error -match glob -result {*at least 32 clocks*}
+
 removeDirectory measure_scratch
 cleanupTests

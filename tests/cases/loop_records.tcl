@@ -94,3 +94,20 @@ proc ::loop_records::lists {record} {
     }
     return $result
 }
+
+# Rebuild V1 of a record as if the DAC level of code q were off by errors(q) mV differential and
+# the input branch's gain were 1 + input_gain; the codes stay those of the ideal loop
+proc ::loop_records::with_dac_error {record errors {input_gain 0.0}} {
+    set x [dict get $record x]
+    set y [dict get $record y]
+    set v1 [lindex [dict get $record v1] 0]
+    set rebuilt [list $v1]
+    foreach xn [lrange $x 0 end-1] yn [lrange $y 0 end-1] {
+        set code [expr {round(9.0 * $yn)}]
+        set error [expr {[dict exists $errors $code] ? [dict get $errors $code] : 0.0}]
+        set v1 [expr {$v1 + ((1.0 + $input_gain) * $xn - $yn) / 2.0 - $error / 1600.0}]
+        lappend rebuilt $v1
+    }
+    dict set record v1 $rebuilt
+    return $record
+}
