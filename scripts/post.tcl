@@ -50,12 +50,26 @@ proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Spectrum of a coherent tone after skip clocks
+# Spectrum of a coherent tone after skip clocks, and the first integrator's per-level
+# residual replayed from the same record
 proc figure_sndr {skip count bin} {
     set table [load_run tran_sndr]
     set edges [lrange [falling_edges $table 0 [expr {$skip + $count}]] $skip end]
-    set sndr [measure::sndr [levels_at $table $edges] $bin [expr {$count / 32}]]
+    set levels [levels_at $table $edges]
+    set sndr [measure::sndr $levels $bin [expr {$count / 32}]]
     puts [format "sndr_db = %.2f" $sndr]
+
+    set v1 [measure::sample_at [measure::column $table time] [measure::column $table v1d] $edges]
+    set replay [measure::replay_levels [input_at $table $edges] $levels $v1]
+    set worst_level ""
+    dict for {level residual} [dict get $replay dac_mv] {
+        if {$worst_level eq "" || abs($residual) > abs([dict get $replay dac_mv $worst_level])} {
+            set worst_level $level
+        }
+    }
+    puts [format "input_gain_error_pct = %.3f" [expr {100.0 * [dict get $replay input_gain]}]]
+    puts [format "dac_residual_mv = %.4f" [expr {abs([dict get $replay dac_mv $worst_level])}]]
+    puts [format "dac_residual_level = %d" $worst_level]
 }
 
 # Mean output over 128 clocks after the start-up
@@ -204,6 +218,68 @@ proc figure_test_mode {} {
     puts [format "test_error_mv = %.3f" [expr {1e3 * abs($threshold - $tap)}]]
 }
 
+# DAC level at the end of each phase 2, against its ideal 4q VREF/36, from first_clock on.
+# Each phase 2 ends at a rising clock edge; the level is read 0.5 ns before it, ahead of the
+# edge's own kicks, and its code from DOUT at the falling edge before. Where a level occurs
+# more than once, the occurrence farthest from the fitted line is kept.
+proc figure_dac_settle {first_clock} {
+    set table [load_run dac_settle]
+    set times [measure::column $table time]
+    set clock [measure::column $table v(clk)]
+    set high [tcl::mathfunc::max {*}$clock]
+    set rises [measure::crossing $times $clock [expr {$high / 2.0}] rise -Inf 0]
+    set rises [lrange $rises $first_clock end]
+    if {[llength $rises] < 19} {
+        error "post: only [llength $rises] clocks from clock $first_clock, 19 levels need 19"
+    }
+    set period [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
+
+    set codes {}
+    foreach level [measure::decimate_levels [measure::sample_at $times [measure::column $table dsum] \
+            [lmap rise $rises {expr {$rise - $period / 2.0}}]]] {
+        lappend codes [expr {round(9.0 * $level)}]
+    }
+    set ends [lmap rise $rises {expr {$rise - 0.5e-9}}]
+    set dac [measure::sample_at $times [measure::column $table dac] $ends]
+    set vref [measure::sample_at $times [measure::column $table v(vref)] $ends]
+    set errors {}
+    foreach code $codes value $dac reference $vref {
+        lappend errors [expr {1e3 * ($value - 4.0 * $code * $reference / 36.0)}]
+    }
+
+    # Take the best gain and offset out over every occurrence
+    lassign [measure::line_fit $codes $errors] offset slope
+    foreach code $codes error $errors {
+        set residual [expr {$error - $offset - $slope * $code}]
+        if {![info exists kept($code)] || abs($residual) > abs([lindex $kept($code) 1])} {
+            set kept($code) [list $error $residual]
+        }
+    }
+    set missing {}
+    for {set code -9} {$code <= 9} {incr code} {
+        if {![info exists kept($code)]} {
+            lappend missing $code
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "post: levels [join $missing {, }] never reached the DAC"
+    }
+
+    set worst 0
+    for {set code -9} {$code <= 9} {incr code} {
+        set name [expr {$code < 0 ? "m[expr {-$code}]" : "p$code"}]
+        puts [format "dac_err_%s_mv = %.4f" $name [lindex $kept($code) 0]]
+        if {abs([lindex $kept($code) 1]) > abs([lindex $kept($worst) 1])} {
+            set worst $code
+        }
+    }
+    puts [format "dac_offset_mv = %.4f" $offset]
+    puts [format "dac_gain_error_pct = %.4f" [expr {100.0 * $slope / (4e3 * 0.8 / 36.0)}]]
+    puts [format "dac_worst_level = %d" $worst]
+    puts [format "dac_error_max_mv = %.4f" [expr {abs([lindex $kept($worst) 1])}]]
+    puts [format "dac_error_max = %.3e" [expr {abs([lindex $kept($worst) 1]) / 800.0}]]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set figure [lindex $argv 0]
     switch -- $figure {
@@ -212,6 +288,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         wakeup {figure_wakeup}
         hold {figure_hold}
         test_mode {figure_test_mode}
+        dac_settle {figure_dac_settle {*}[lrange $argv 1 end]}
         default {
             puts stderr "post: unknown figure '$figure'"
             exit 2

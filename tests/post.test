@@ -5,6 +5,7 @@ configure -verbose {start pass error} {*}$argv
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts post.tcl]
+source [file join $here cases loop_records.tcl]
 
 set scratch [makeDirectory post_scratch]
 set ::env(SIGNOFF_DIR) $scratch
@@ -175,6 +176,80 @@ test test_mode-5 {a missing column fails} -body {
     write_run test_mode {drive d8 d9} 44 {ramp_columns 25.0 {1.0}}
     figure_test_mode
 } -returnCodes error -match glob -result {*no column*}
+
+# DAC settling run: levels -9 to +9 from clock 7, DOUT a few ns after each rising edge, the
+# DAC lines a few ns later, each level gain times its ideal 4q VREF/36 plus errors(q) mV
+proc dac_columns {errors gain skip time} {
+    set period 312.5e-9
+    set codes {}
+    foreach shift {5e-9 10e-9} {
+        set clock [expr {int(floor(($time - $shift) / $period))}]
+        set code [expr {min(9, max(-9, $clock - 16))}]
+        if {$code == $skip} {
+            set code [expr {$skip - 1}]
+        }
+        lappend codes $code
+    }
+    lassign $codes decided applied
+    set error [expr {[dict exists $errors $applied] ? [dict get $errors $applied] : 0.0}]
+    set dac [expr {$gain * 4.0 * $applied * 0.8 / 36.0 + 1e-3 * $error}]
+    return "[expr {$decided + 9}] $dac 0.8"
+}
+
+set dac_names {dsum dac v(vref)}
+set dac_errors [dict create 3 0.45 -3 -0.45]
+
+test dac_settle-1 {ideal levels read no error} -body {
+    write_run dac_settle $dac_names 27 {dac_columns {} 1.0 99}
+    figure_dac_settle 7
+} -match regexp -output {dac_err_p3_mv = -?0\.0000\n.*dac_error_max = 0\.000e\+00\n}
+
+test dac_settle-2 {0.45 mV at +3 and -0.45 mV at -3 read at those levels, 0.436 mV after the gain} -body {
+    write_run dac_settle $dac_names 27 [list dac_columns $dac_errors 1.0 99]
+    figure_dac_settle 7
+} -match regexp -output {dac_err_m3_mv = -0\.4500\n.*dac_err_p3_mv = 0\.4500\n.*dac_error_max_mv = 0\.4358\ndac_error_max = 5\.447e-04\n}
+
+test dac_settle-3 {the same error with its sign swapped reads swapped} -body {
+    write_run dac_settle $dac_names 27 [list dac_columns [dict create 3 -0.45 -3 0.45] 1.0 99]
+    figure_dac_settle 7
+} -match regexp -output {dac_err_m3_mv = 0\.4500\n.*dac_err_p3_mv = -0\.4500\n.*dac_error_max = 5\.447e-04\n}
+
+test dac_settle-4 {a gain error of 1% alone reads as gain, not as a level error} -body {
+    write_run dac_settle $dac_names 27 {dac_columns {} 1.01 99}
+    figure_dac_settle 7
+} -match regexp -output {dac_gain_error_pct = 1\.0000\n.*dac_error_max_mv = 0\.0000\ndac_error_max = [0-9.]+e[-+][0-9]+\n}
+
+test dac_settle-5 {a level that the flash never reaches fails} -body {
+    write_run dac_settle $dac_names 27 {dac_columns {} 1.0 5}
+    figure_dac_settle 7
+} -returnCodes error -match glob -result {*levels 5 never reached*}
+
+test dac_settle-6 {a record that stops before the last level fails} -body {
+    write_run dac_settle $dac_names 20 {dac_columns {} 1.0 99}
+    figure_dac_settle 7
+} -returnCodes error -match glob -result {*19 levels need 19*}
+
+# Spectrum run from an ideal loop record with a per-level DAC error, one clock per falling edge
+proc sndr_columns {record time} {
+    set period 312.5e-9
+    set n [expr {max(0, int(floor(($time - 0.25 * $period) / $period)))}]
+    set x [lindex [dict get $record x] $n]
+    set y [lindex [dict get $record y] $n]
+    return "[expr {0.4 + 0.4 * $x}] [expr {0.4 - 0.4 * $x}] [expr {9.0 * $y + 9.0}] [lindex [dict get $record v1] $n]"
+}
+
+set sndr_record [loop_records::with_dac_error [loop_records::run 512 [expr {pow(10, -4 / 20.0)}] 4] \
+    [dict create 3 0.45 4 0.45 -3 -0.45 -4 -0.45]]
+
+test sndr-1 {a record with 0.45 mV at levels +/-3 and +/-4 prints its spectrum and that residual} -body {
+    write_run tran_sndr {v(inps) v(inns) dsum v1d} 273 [list sndr_columns $sndr_record]
+    figure_sndr 16 256 2
+} -match regexp -output {sndr_db = (8[0-9]|9[0-9])\.[0-9]{2}\ninput_gain_error_pct = -?0\.000\ndac_residual_mv = 0\.3[5-9][0-9]{2}\ndac_residual_level = -?[34]\n}
+
+test sndr-2 {a record without V1 fails} -body {
+    write_run tran_sndr {v(inps) v(inns) dsum} 273 {dc_columns 13}
+    figure_sndr 16 256 2
+} -returnCodes error -match glob -result {*no column 'v1d'*}
 
 removeDirectory post_scratch
 cleanupTests
