@@ -56,6 +56,31 @@ A copy of the ff_hot wake-up deck that also saved the virtual ground and the hol
 
 Not fixed: the hold switch's phase and the direct path, which needs a bench of its own at ff_hot like injection_hold for the delayed capacitors.
 
+### DAC levels settled unequally on their two lines
+
+The first integrator's update, replayed on the tt spectrum record, left a per-level DAC error odd in the level, about 0.45 mV at levels +/-3 and +/-4. Both DAC lines carry the same current at the end of phase 2, from the common motion of the taps and of the integrators' virtual grounds, and each line lags its tap by that current times the resistance of its own selection path. The two paths of level q reach t(18 + 2q) and t(18 - 2q), so a level is exact only if both paths have the same resistance at every corner. Operating points of every series pair with 100 nA through it (run outside sign-off at the three corners) gave the paths on t10 and t12 about 6.3 to 9.4 kohm against 1.2 to 4.4 kohm on t24 and t26, a difference of up to 5045 ohm at tt, 5034 ohm at ss_cold and 5590 ohm at ff_hot between the two paths of one level.
+
+The dac_settle bench measures every level at the end of phase 2. The whole modulator runs with RSTL and TEST high, so both integrators are held in reset and take their DAC charge through their own switches into an OTA in unity feedback, while the tester drive steps the flash up through the 19 codes. Each level's line difference is read 0.5 ns before the rising clock edge against 4q VREF/36, and the largest error left after the best gain and offset over the levels is the figure (row dac_settle, 1e-4 of full scale, 80 uV differential).
+
+| run | bench version | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| old sizing | input at zero, each level once up and once down | 1.23 mV (1.54e-3), levels +/-3 and +/-4 | 1.35 mV (1.69e-3), level -5 | not run |
+| old sizing | input on the level, each level twice | 0.994 mV (1.24e-3), level -4 | not run | not run |
+| equal paths | input at zero, each level once | 0.129 mV (1.6e-4) without level +8, which the flash missed | 0.264 mV (3.3e-4), level +5 | 0.266 mV (3.3e-4), level +8 |
+| equal paths | input on the level, each level twice | 0.122 mV (1.52e-4), level +9 | 0.188 mV (2.35e-4), level +3 | 0.260 mV (3.25e-4), level +8 |
+
+All are schematic figures from `signoff sim` runs of dac_settle. With the input at zero the first integrator's plates carry the whole level onto the lines every clock, which the loop never does, and at ss_cold the residual no longer follows the paths' difference (11 ohm at level +5, which reads 0.26 mV), so part of it there is the differential charge still settling. The bench now drives the input to each level, as the loop does on average, so the first integrator's plates start from the level and the second's from V1 = 0. Entering each level from the level above instead of below changed no error by more than 12 uV (tt, old sizing).
+
+The paths are now sized to equal resistance at the three corners. A narrow lv PMOS has a much lower threshold than a wide one (a 25 um by 0.2 um pair on t28 read 8.1 kohm at tt and 31 kohm at ss_cold, against 1.6 and 2.4 kohm as twelve 2 um fingers), and a narrow NMOS is weaker than a wide one, so the wide PMOS are split into 2 um fingers and the wide NMOS are single fingers. The NMOS on t24 and t26 lose most of their drive at ss_cold (0.5 V of gate drive), so their low-tap partners are short (0.13 um), whose resistance rises by a similar ratio. The largest difference between the two paths of a level is now 162 ohm at tt, 145 ohm at ss_cold and 278 ohm at ff_hot (level +/-5, t28 against t8). The cost is width, not devices: the 72 DAC switches grew from 203 um to 704.5 um in all and from 64.4 to 167.6 square microns of gate, and each line carries about 0.2 pF more junction against its 1.12 pF load. Active power reads 224.82 uW at tt (power), power-down current 1.442 uA and pin leakage 3.75 nA at ff_hot (powerdown), against 224.9 uW, 1.43 uA and 3.75 nA before.
+
+The row is not met, and the first attempt, equal paths, is the only one made so far. A run of the bench costs 568 s at tt and 610 s at ss_cold for 45 clocks (766 and 832 timepoints a clock, 3.2 and 3.3 iterations a timepoint). At ff_hot the raw errors grow to 2.2 mV at the end levels with a gain 0.25% low, and the residual of 0.26 mV at levels +/-8, where the paths differ by 42 ohm, points at the leakage of the wider off paths into the lines, not yet measured apart.
+
+The common current is larger in this bench than in the loop. In reset the virtual ground is the OTA's output, and its common mode still rises at 190 to 380 uV/ns at the end of phase 2, while every tap falls at 25 to 140 uV/ns (tt); the spectrum record gave about 97 nA into each line, against about 200 nA here. A level error left after equal paths therefore comes from that motion acting on what differs between the two paths beyond their resistance, and from charge still settling; the motion itself belongs to the integrators and the comparators' tails, whose currents into the taps t10 to t27 were not separated here.
+
+In test mode a comparator that decided low in the previous clock needed up to 1.9 d of drive to decide high (tt), and one drive per level, 0.6 or 0.9 d above the middle of each code, missed level -5 or +8 at tt. The bench holds each level for two clocks, 1.2 d and then 0.6 d above the middle of its code, and its post fails if any level never reaches the DAC.
+
+The spectrum bench now records V1, and its post replays the first integrator's update against the run's own DOUT and input, fits one term a level with an input gain term, and prints the largest per-level term left after the best gain and offset as a DAC error in mV (dac_residual_mv). tran_sndr was not run with it here.
+
 ## Comparator and flash
 
 ### Thresholds of the end comparators moved by a step
