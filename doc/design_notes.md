@@ -71,7 +71,7 @@ The dac_settle bench measures every level at the end of phase 2. The whole modul
 
 All are schematic figures from `signoff sim` runs of dac_settle. With the input at zero the first integrator's plates carry the whole level onto the lines every clock, which the loop never does, and at ss_cold the residual no longer follows the paths' difference (11 ohm at level +5, which reads 0.26 mV), so part of it there is the differential charge still settling. The bench now drives the input to each level, as the loop does on average, so the first integrator's plates start from the level and the second's from V1 = 0. Entering each level from the level above instead of below changed no error by more than 12 uV (tt, old sizing).
 
-The paths are now sized to equal resistance at the three corners. A narrow lv PMOS has a much lower threshold than a wide one (a 25 um by 0.2 um pair on t28 read 8.1 kohm at tt and 31 kohm at ss_cold, against 1.6 and 2.4 kohm as twelve 2 um fingers), and a narrow NMOS is weaker than a wide one, so the wide PMOS are split into 2 um fingers and the wide NMOS are single fingers. The NMOS on t24 and t26 lose most of their drive at ss_cold (0.5 V of gate drive), so their low-tap partners are short (0.13 um), whose resistance rises by a similar ratio. The largest difference between the two paths of a level is now 162 ohm at tt, 145 ohm at ss_cold and 278 ohm at ff_hot (level +/-5, t28 against t8). The cost is width, not devices: the 72 DAC switches grew from 203 um to 704.5 um in all and from 64.4 to 167.6 square microns of gate, and each line carries about 0.2 pF more junction against its 1.12 pF load. Active power reads 224.82 uW at tt (power), power-down current 1.442 uA and pin leakage 3.75 nA at ff_hot (powerdown), against 224.9 uW, 1.43 uA and 3.75 nA before.
+The paths are now sized to equal resistance at the three corners. A narrow lv PMOS has a much lower threshold than a wide one (a 25 um by 0.2 um pair on t28 read 8.1 kohm at tt and 31 kohm at ss_cold, against 1.6 and 2.4 kohm as twelve 2 um fingers), and a narrow NMOS is weaker than a wide one, so the wide PMOS are split into 2 um fingers and the wide NMOS are single fingers. The NMOS on t24 and t26 lose most of their drive at ss_cold (0.5 V of gate drive), so their low-tap partners are short (0.13 um), whose resistance rises by a similar ratio. The largest difference between the two paths of a level is now 162 ohm at tt, 145 ohm at ss_cold and 278 ohm at ff_hot (level +/-5, t28 against t8). The cost is width, not devices: the 72 DAC switches grew from 203 um to 704.5 um in all and from 64.4 to 167.6 square microns of gate, and each line carries an estimated 0.2 pF more junction (not extracted) against its 1.12 pF load. Active power reads 224.82 uW at tt (power), power-down current 1.442 uA and pin leakage 3.75 nA at ff_hot (powerdown), against 224.9 uW, 1.43 uA and 3.75 nA before.
 
 The row is not met, and the first attempt, equal paths, is the only one made so far. A run of the bench costs 568 s at tt and 610 s at ss_cold for 45 clocks (766 and 832 timepoints a clock, 3.2 and 3.3 iterations a timepoint). At ff_hot the raw errors grow to 2.2 mV at the end levels with a gain 0.25% low, and the residual of 0.26 mV at levels +/-8, where the paths differ by 42 ohm, points at the leakage of the wider off paths into the lines, not yet measured apart.
 
