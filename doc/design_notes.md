@@ -77,7 +77,7 @@ The row is not met, and the first attempt, equal paths, is the only one made so 
 
 The common current is larger in this bench than in the loop. In reset the virtual ground is the OTA's output, and its common mode still rises at 190 to 380 uV/ns at the end of phase 2, while every tap falls at 25 to 140 uV/ns (tt); the spectrum record gave about 97 nA into each line, against about 200 nA here. A level error left after equal paths therefore comes from that motion acting on what differs between the two paths beyond their resistance, and from charge still settling; the motion itself belongs to the integrators and the comparators' tails, whose currents into the taps t10 to t27 were not separated here.
 
-Both clocks of each level read the same error within 30 uV at every corner, so what is left is a static error of the level, not settling from the level before. Part of it sits on the taps themselves. In the two tt runs that saved the taps (input at zero), t24 - t12 and t26 - t10 at the end of phase 2 moved with the level by -40 to +50 uV (old sizing) and -100 to +115 uV (equal paths), mostly as a gain but with some tens of microvolts of curvature, so the string's own level-dependent load shows in the levels whatever the paths do. A lower-impedance string or the comparators' tail current into the taps, measured per level, are the next candidates.
+Both clocks of each level read the same error within 35 uV at every corner wherever the flash gave the code twice, so what is left is a static error of the level, not settling from the level before. Part of it sits on the taps themselves. In the two tt runs that saved the taps (input at zero), t24 - t12 and t26 - t10 at the end of phase 2 moved with the level by -40 to +50 uV (old sizing) and -100 to +115 uV (equal paths), mostly as a gain but with some tens of microvolts of curvature, so the string's own level-dependent load shows in the levels whatever the paths do. A lower-impedance string or the comparators' tail current into the taps, measured per level, are the next candidates.
 
 In test mode a comparator that decided low in the previous clock needed up to 1.9 d of drive to decide high (tt), and one drive per level, 0.6 or 0.9 d above the middle of each code, missed level -5 or +8 at tt. The bench holds each level for two clocks, 1.2 d and then 0.6 d above the middle of its code, and its post fails if any level never reaches the DAC.
 
