@@ -222,6 +222,29 @@ With TEST high and the tester drive ramped from 12 to 32 mV, comparator 9 (tap a
 
 The same run showed a fault in the measurement: before the loop is released every DOUT is low, and the post judged comparators 8 and 10 over every clock from the first, so comparator 8's low decisions during the release read as a neighbour on the wrong side. The post now judges the decisions from the last clock before the drive starts to ramp, and tcltest cases cover a release with every decision low, a neighbour that crosses during the ramp and a drive that never ramps.
 
+### Flash thresholds depend on the path to their inputs
+
+The threshold_source bench runs the flash on its divider (both schematic), with V2 fed through the second integrator's 1.13 kohm output resistance and ATP and ATN through the tester's 1 kohm source, each into the flash's own switches. It finds the thresholds of comparators 0, 9 and 17 at code 8 by bisection over 150 mV either side of the tap (11 steps, 0.15 mV), a trial being the decision at the second rising edge of a clock at the modulator's period, once through each path. At tt it reads:
+
+| comparator | test path | V2 | difference |
+|---|---|---|---|
+| 0 | +108.47 mV | +91.63 mV | 16.84 mV |
+| 9 | -4.47 mV | -3.15 mV | 1.32 mV |
+| 17 | -93.68 mV | -76.25 mV | 17.43 mV |
+
+The same bench with a 40 ns clock read 17.58 mV, so the length of the reset phase hardly matters. The end comparators sit 76 to 108 mV from their taps on the real string, against about 10 mV for a slice on Thevenin sources. A waveform run at tt (comparator 0, 160 mV of drive) shows why: when the eighteen tails start, every tap is pushed up by 70 to 160 mV and the flash inputs by 130 to 260 mV, the taps recover with a time constant of about 5 ns, and the branches are released about 1.5 ns after the edge, so they integrate on moving taps and inputs.
+
+Four variants were run outside sign-off (tt, schematic, 40 ns clock, the other settings as above). The first three replace the delay line by an ideal reset source and hold the tail at VSS in reset with a 0.3 um / 0.13 um NMOS on clkb:
+
+| variant | comparator 0, test / V2 | comparator 9 | comparator 17 | largest difference |
+|---|---|---|---|---|
+| release 3 ns after the edge | +88.80 / +81.77 mV | -1.14 / -0.62 mV | -67.76 / -60.62 mV | 7.15 mV |
+| release 8 ns after the edge | +13.51 / +6.65 mV | +5.24 / +5.83 mV | +10.81 / +17.67 mV | 6.86 mV |
+| release at 8 ns, 1.5 fF from each branch to the gates of the other branch's pair | +24.64 / +17.49 mV | +3.13 / +4.01 mV | -1.14 / +6.01 mV | 7.15 mV |
+| present slice, 1 pF on each flash input | +113.89 / +106.42 mV | | | |
+
+A late release takes the end comparators from about 90 mV to within 18 mV of their taps, because the string has recovered, but the difference between the paths stays near 7 mV whatever the release time and with the branches neutralised. It has opposite signs at comparators 0 and 17 and is under 1 mV at comparator 9, where the other comparators split evenly, so the suspect is the other seventeen comparators' decisions kicking the shared inputs while the comparator at its threshold is still deciding. Not fixed. The slice was not changed, because every change to it needs the drawn slice redrawn and matched.
+
 ### Comparator offsets at the end taps
 
 A 3 um / 0.13 um PMOS tail decided within 0.5 ns of its own edge, and comparators 0 and 17 sat +65 to +70 and -48 to -60 mV from their taps with no mismatch, which read as outliers of the sigma row. The gates take the tail edge's kick through unequal source impedances (the tap string holds the kick charge for 3 to 4 ns), and the threshold also depends on the previous decision. A 0.3 um / 2 um tail brought the end comparators within 7 mV but decided in 20 ns.
