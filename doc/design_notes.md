@@ -232,7 +232,7 @@ The threshold_source bench runs the flash on its divider (both schematic), with 
 | 9 | -4.47 mV | -3.15 mV | 1.32 mV |
 | 17 | -93.68 mV | -76.25 mV | 17.43 mV |
 
-The same bench with a 40 ns clock read 17.58 mV, so the length of the reset phase hardly matters. The end comparators sit 76 to 108 mV from their taps on the real string, against about 10 mV for a slice on Thevenin sources. A waveform run at tt (comparator 0, 160 mV of drive) shows why: when the eighteen tails start, every tap is pushed up by 70 to 160 mV and the flash inputs by 130 to 260 mV, the taps recover with a time constant of about 5 ns, and the branches are released about 1.5 ns after the edge, so they integrate on moving taps and inputs.
+At ff_hot the paths differ by 43.65 mV: comparators 0, 9 and 17 read +77.86, -1.54 and -63.65 mV through the test path against +35.67, +1.10 and -20.00 mV through V2. At ss_cold the run read comparator 0 at +74.63 mV through the test path against +77.71 mV through V2, and comparator 9 at -8.28 against -6.08 mV, and then stopped at comparator 17, where ngspice warned of a singular matrix at a divider node in its operating point, which the bench takes as a failure. The same bench with a 40 ns clock read 17.58 mV at tt, so the length of the reset phase hardly matters. The end comparators sit 76 to 108 mV from their taps on the real string, against about 10 mV for a slice on Thevenin sources. A waveform run at tt (comparator 0, 160 mV of drive) shows why: when the eighteen tails start, every tap is pushed up by 70 to 160 mV and the flash inputs by 130 to 260 mV, the taps recover with a time constant of about 5 ns, and the branches are released about 1.5 ns after the edge, so they integrate on moving taps and inputs.
 
 Four variants were run outside sign-off (tt, schematic, 40 ns clock, the other settings as above). The first three replace the delay line by an ideal reset source and hold the tail at VSS in reset with a 0.3 um / 0.13 um NMOS on clkb:
 
@@ -241,9 +241,11 @@ Four variants were run outside sign-off (tt, schematic, 40 ns clock, the other s
 | release 3 ns after the edge | +88.80 / +81.77 mV | -1.14 / -0.62 mV | -67.76 / -60.62 mV | 7.15 mV |
 | release 8 ns after the edge | +13.51 / +6.65 mV | +5.24 / +5.83 mV | +10.81 / +17.67 mV | 6.86 mV |
 | release at 8 ns, 1.5 fF from each branch to the gates of the other branch's pair | +24.64 / +17.49 mV | +3.13 / +4.01 mV | -1.14 / +6.01 mV | 7.15 mV |
-| present slice, 1 pF on each flash input | +113.89 / +106.42 mV | | | |
+| present slice, 1 pF on each flash input | +113.89 / +106.42 mV | -4.47 / -3.44 mV | -99.24 / -91.48 mV | 7.76 mV |
 
-A late release takes the end comparators from about 90 mV to within 18 mV of their taps, because the string has recovered, but the difference between the paths stays near 7 mV whatever the release time and with the branches neutralised. It has opposite signs at comparators 0 and 17 and is under 1 mV at comparator 9, where the other comparators split evenly, so the suspect is the other seventeen comparators' decisions kicking the shared inputs while the comparator at its threshold is still deciding. Not fixed. The slice was not changed, because every change to it needs the drawn slice redrawn and matched.
+A late release takes the end comparators from about 90 mV to within 18 mV of their taps, because the string has recovered, but the difference between the paths stays near 7 mV whatever the release time, with the branches neutralised, and with three times the capacitance on the inputs. It has opposite signs at comparators 0 and 17 and is under 1 mV at comparator 9, where the other comparators split evenly, so the suspect is the other seventeen comparators' decisions kicking the shared inputs while the comparator at its threshold is still deciding. The two paths also differ inside the flash. The V2 switches have 0.3 um NMOS and the test switches 0.13 um NMOS, so the side of the input pair at the low end of the range sees a lower source resistance in test mode, and the imbalance changes sign between comparators 0 and 17. A fifth variant, the present slice with the V2 switches' NMOS made 0.13 um long like the test switches (tt, 40 ns clock), read comparator 0 at +107.59 mV through the test path against +101.73 mV through V2 (5.86 mV, against 17.2 mV without the change) and comparator 9 at -4.61 against -4.32 mV. It was not taken into the flash, because its effect at the other corners and on the loop was not run. Not fixed. The slice was not changed, because every change to it needs the drawn slice redrawn and matched.
+
+The flash bench is slow. At tt its 78 trials took 14.5 minutes beside five other simulations, about 11 s a trial against about 0.65 s for a slice trial (trim_range), and a 40 ns clock with a 0.1 ns step saved only a third. A trim search through the test path with the eighteen-comparator load (about 44 trials a comparator) would cost several minutes a sample at that rate, so the trim rows still search the slice alone from 2 kohm. Holding the tail in reset would let a trial use a short clock from a valid operating point, which is where the saving lies.
 
 ### Comparator offsets at the end taps
 
