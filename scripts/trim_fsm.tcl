@@ -4,7 +4,8 @@
 source [file join [file dirname [file normalize [info script]]] logic.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set work [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [pwd]}]
+set work [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build trim_fsm]}]
+file mkdir $work
 set rtl [list [file join $root rtl trim_fsm.sv] [file join $root rtl flash_comparator.sv]]
 
 # Run the search over eighteen comparators with noisy, slow-settling decisions

@@ -10,7 +10,7 @@ foreach name {FLOW_HOME} {
     }
 }
 set root [file dirname [file dirname [file normalize [info script]]]]
-set work [file join [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [pwd]}] flow]
+set work [file join [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build]}] trim_fsm_flow]
 set flow $::env(FLOW_HOME)
 set platform ihp-sg13g2
 
