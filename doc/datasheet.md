@@ -28,4 +28,27 @@ Each comparator has a 4-bit offset trim on TRIM[4k+3:4k]; code 8 is zero shift, 
 3. Start with code 8 (MSB set). For each bit from the MSB down, wait two clocks after setting the trial code, take seven decisions of DOUT[k] on falling CLK edges, and keep the bit set when the majority is 1, else clear it. Then set the next lower bit and repeat.
 4. The final code is the one nearest the tap, within half a step. Store it, XOR 8, in the fuses, so that an unblown fuse gives zero shift.
 
-`scripts/trim_search.tcl` implements steps 3 and 4, and `scripts/trim.tcl` runs them on one comparator slice in simulation. The on-chip trim-search FSM that automates this procedure is not built yet.
+`scripts/trim_search.tcl` implements steps 3 and 4, and `scripts/trim.tcl` runs them on one comparator slice in simulation.
+
+## Trim-search FSM
+
+The trim-search FSM (`rtl/trim_fsm.sv`) runs steps 3 and 4 on chip for all eighteen comparators in turn and shifts the codes out for the fuses. It is a separate synthesised block, clocked by CLK inverted, so it reads DOUT on the falling CLK edge as the macro requires.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | CLK inverted |
+| rst_n | in | asynchronous reset, low active |
+| test | in | high: the FSM drives TRIM with its trial and found codes; low: TRIM = fuse XOR 8, and any search ends |
+| start | in | rising edge: the tester has settled the level of comparator `index`, start its search |
+| dout[17:0] | in | the macro's DOUT |
+| fuse[71:0] | in | fuse contents, four bits a comparator, code XOR 8 |
+| trim[71:0] | out | to the macro's TRIM pins |
+| index[4:0] | out | comparator whose level the tester must drive |
+| searching | out | high while a search runs |
+| search_done | out | high from the end of a search until the next start |
+| shift_valid, shift_data | out | after the last search, 72 fuse bits, one a clock, comparator 0 first, LSB first, each code XOR 8 |
+| all_done | out | high once every code has been shifted out, until test falls |
+
+Each search takes 36 clocks: for each of the four bits from the MSB down, two clocks for the slice to settle on the trial code and seven decisions, with the bit kept when at least four are high. A whole trim of eighteen comparators takes 648 clocks of search plus the tester's own settling time per level and 72 clocks of shift-out. With TEST low and unblown fuses every comparator sits at code 8, zero shift.
+
+The FSM's figures come from `signoff run` of signoff/palisade.toml: the bench `trim_fsm` checks eighteen real-number comparators whose offsets need every code from 0 to 15, with three decisions in every seven turned to the wrong side, each code applied two decisions late and each level moved late before its start; the Icarus reset test finds no unknown output after reset. The stock OpenROAD flow (`scripts/trim_fsm_flow.tcl`, 1 ns of 312.5 ns used for I/O in the constraints) routes it with no violation, and with a 5% derate its worst setup slack is 184.6 ns at the slow corner and its worst hold slack 0.13 ns at the fast corner (`signoff sim` of trim_fsm_flow, routed netlist).
