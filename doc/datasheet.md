@@ -51,4 +51,4 @@ The trim-search FSM (`rtl/trim_fsm.sv`) runs steps 3 and 4 on chip for all eight
 
 Each search takes 36 clocks: for each of the four bits from the MSB down, two clocks for the slice to settle on the trial code and seven decisions, with the bit kept when at least four are high. A whole trim of eighteen comparators takes 648 clocks of search plus the tester's own settling time per level and 72 clocks of shift-out. With TEST low and unblown fuses every comparator sits at code 8, zero shift.
 
-The FSM's figures come from `signoff run` of signoff/palisade.toml: the bench `trim_fsm` checks eighteen real-number comparators whose offsets need every code from 0 to 15, with three decisions in every seven turned to the wrong side, each code applied two decisions late and each level moved late before its start; the Icarus reset test finds no unknown output after reset. The stock OpenROAD flow (`scripts/trim_fsm_flow.tcl`, 1 ns of 312.5 ns used for I/O in the constraints) routes it with no violation, and with a 5% derate its worst setup slack is 184.6 ns at the slow corner and its worst hold slack 0.13 ns at the fast corner (`signoff sim` of trim_fsm_flow, routed netlist).
+The FSM's figures come from `signoff run` of signoff/palisade.toml: the bench `trim_fsm` checks eighteen real-number comparators whose offsets need every code from 0 to 15, with three decisions in every seven turned to the wrong side, each code applied two decisions late and each level moved late before its start; the Icarus reset test finds no unknown output after reset. The stock OpenROAD flow (`scripts/trim_fsm_flow.tcl`, with a fifth of the 312.5 ns period given to input and output delay) routes it with no violation, and with a 5% derate its worst setup slack is 184.6 ns at the slow corner and its worst hold slack 0.13 ns at the fast corner (`signoff sim` of trim_fsm_flow, routed netlist).
