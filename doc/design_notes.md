@@ -121,6 +121,8 @@ Both clocks of each level read the same error within 35 uV at every corner where
 
 In test mode a comparator that decided low in the previous clock needed up to 1.9 d of drive to decide high (tt), and one drive per level, 0.6 or 0.9 d above the middle of each code, missed level -5 or +8 at tt. The bench holds each level for two clocks, 1.2 d and then 0.6 d above the middle of its code, and its post fails if any level never reaches the DAC.
 
+A second attempt halved the string's resistance (rhigh segments 4 um wide, 61 uA from VREF, 249.5 uW at tt in power, against 224.8 uW). dac_settle could not read it: in test mode the flash skipped level +8 at tt and ff_hot and level -4 at ss_cold, so the post failed at every corner (`signoff sim`, schematic). The skipped codes are the test-mode hysteresis above, which follows the comparators' kick ("Flash thresholds depend on the path to their inputs"), so the string change was not landed, and the bench's stepping needs a comparator whose threshold does not follow its source before this attempt can be judged.
+
 The spectrum bench now records V1, and its post replays the first integrator's update against the run's own DOUT and input, fits one term a level with an input gain term, and prints the largest per-level term left after the best gain and offset as a DAC error in mV (dac_residual_mv). tran_sndr was not run with it here.
 
 ## Comparator and flash
