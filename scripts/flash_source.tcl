@@ -2,31 +2,11 @@
 # Flash thresholds through the test path and through V2
 
 source [file join [file dirname [file normalize [info script]]] trim_search.tcl]
+source [file join [file dirname [file normalize [info script]]] session.tcl]
 
 set root [pwd]
 
-# Read the run settings
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREF} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "error: $name is not set"
-        exit 1
-    }
-}
-set supply $::env(SIGNOFF_VDD)
-set reference $::env(SIGNOFF_VREF)
-foreach value [list $supply $reference] {
-    if {![string is double -strict $value]} {
-        puts stderr "error: bad supply or reference '$value'"
-        exit 1
-    }
-}
-foreach file [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-                  [file join $root spice flash.sp] [file join $root spice divider.sp]] {
-    if {![file readable $file]} {
-        puts stderr "error: $file can't be read"
-        exit 1
-    }
-}
+lassign [run_settings [file join $root spice flash.sp] [file join $root spice divider.sp]] supply reference
 
 # Clock at the modulator's period, since the comparator tail floats through the reset phase.
 # A trial is two rising edges, the decision read before the third.
@@ -87,38 +67,7 @@ foreach net $trims {
 puts $file ".end"
 close $file
 
-# Start one simulator for the whole run, so that one mismatch draw holds
-cd $::env(SIGNOFF_DIR)
-set log [open [file join $::env(SIGNOFF_DIR) flash_bench.log] w]
-if {[catch {open "|stdbuf -oL ngspice -p [list $deck] 2>@1" r+} simulator]} {
-    puts stderr "error: can't start ngspice: $simulator"
-    exit 1
-}
-fconfigure $simulator -buffering line
-
-# Send commands and collect the answer up to a marker
-proc command {lines} {
-    global simulator log
-    foreach line [split $lines \n] {
-        puts $simulator $line
-    }
-    puts $simulator "echo END_OF_ANSWER"
-    set answer {}
-    while {1} {
-        if {[gets $simulator line] < 0} {
-            error "ngspice stopped"
-        }
-        puts $log $line
-        if {$line eq "END_OF_ANSWER"} {
-            break
-        }
-        if {[regexp -nocase {error|too small|singular|aborted} $line]} {
-            error "ngspice: $line"
-        }
-        lappend answer $line
-    }
-    return $answer
-}
+start_simulator $deck flash_bench.log
 
 command "set num_threads=1\noption reltol=1e-4"
 
@@ -176,13 +125,6 @@ proc threshold {comparator} {
     return [trim_search::crossing [list trial $comparator] [expr {$tap - 150.0}] [expr {$tap + 150.0}] 11]
 }
 
-proc finish {} {
-    global simulator log
-    catch {puts $simulator quit}
-    catch {close $simulator}
-    close $log
-}
-
 if {[catch {
     # Compare each threshold through the tester's path with the one through V2
     set differences {}
@@ -201,8 +143,8 @@ if {[catch {
     lappend report [format "source_error_mv = %.3f" [trim_search::worst $differences]]
 } message]} {
     puts stderr "error: $message"
-    finish
+    stop_simulator
     exit 1
 }
-finish
+stop_simulator
 puts [join $report \n]

@@ -2,28 +2,9 @@
 # Trim bench of the comparator slice
 
 source [file join [file dirname [file normalize [info script]]] trim_search.tcl]
+source [file join [file dirname [file normalize [info script]]] session.tcl]
 
-# Read the run settings
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VREF} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        puts stderr "error: $name is not set"
-        exit 1
-    }
-}
-set supply $::env(SIGNOFF_VDD)
-set reference $::env(SIGNOFF_VREF)
-foreach value [list $supply $reference] {
-    if {![string is double -strict $value]} {
-        puts stderr "error: bad supply or reference '$value'"
-        exit 1
-    }
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file readable $::env($name)]} {
-        puts stderr "error: $::env($name) can't be read"
-        exit 1
-    }
-}
+lassign [run_settings] supply reference
 
 set period 312.5e-9
 set segment 741.0
@@ -62,38 +43,7 @@ foreach bit {0 1 2 3} {
 puts $file ".end"
 close $file
 
-# Start one simulator for the whole run, so that one mismatch draw holds
-cd $::env(SIGNOFF_DIR)
-set log [open [file join $::env(SIGNOFF_DIR) trim_bench.log] w]
-if {[catch {open "|stdbuf -oL ngspice -p [list $deck] 2>@1" r+} simulator]} {
-    puts stderr "error: can't start ngspice: $simulator"
-    exit 1
-}
-fconfigure $simulator -buffering line
-
-# Send commands and collect the answer up to a marker
-proc command {lines} {
-    global simulator log
-    foreach line [split $lines \n] {
-        puts $simulator $line
-    }
-    puts $simulator "echo END_OF_ANSWER"
-    set answer {}
-    while {1} {
-        if {[gets $simulator line] < 0} {
-            error "ngspice stopped"
-        }
-        puts $log $line
-        if {$line eq "END_OF_ANSWER"} {
-            break
-        }
-        if {[regexp -nocase {error|too small|singular|aborted} $line]} {
-            error "ngspice: $line"
-        }
-        lappend answer $line
-    }
-    return $answer
-}
+start_simulator $deck trim_bench.log
 
 # Tighten the tolerance: the tail node floats in reset, and at reltol=1e-3 it stopped ngspice with "timestep too small"
 command "set num_threads=1\noption reltol=1e-4"
@@ -193,14 +143,10 @@ if {[catch {
     set worst_after [trim_search::worst $after]
 } message]} {
     puts stderr "error: $message"
-    catch {puts $simulator quit}
-    catch {close $simulator}
-    close $log
+    stop_simulator
     exit 1
 }
-catch {puts $simulator quit}
-catch {close $simulator}
-close $log
+stop_simulator
 
 puts [format "offset_mv = %.3f" $offset]
 puts [format "error_before_mv = %.3f" $worst_before]
