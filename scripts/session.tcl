@@ -68,3 +68,17 @@ proc stop_simulator {} {
     catch {close $simulator}
     close $log
 }
+
+# Read the decisions that the measures decision1 to decisionN found, high above half the supply
+proc read_decisions {answer clocks supply} {
+    set result {}
+    for {set clock 1} {$clock <= $clocks} {incr clock} {
+        set found [lsearch -inline -regexp $answer "^decision$clock\\s*=\\s*\\S+"]
+        if {![regexp "^decision$clock\\s*=\\s*(\\S+)" $found -> voltage]
+            || ![string is double -strict $voltage]} {
+            error "no decision at clock $clock"
+        }
+        lappend result [expr {$voltage > $supply / 2.0 ? 1 : 0}]
+    }
+    return $result
+}

@@ -86,17 +86,7 @@ proc decisions {input clocks} {
         lappend lines "meas tran decision$clock find v(out) at=$time"
     }
     lappend lines "destroy all"
-    set answer [command [join $lines \n]]
-    set result {}
-    for {set clock 1} {$clock <= $clocks} {incr clock} {
-        set found [lsearch -inline -regexp $answer "^decision$clock\\s*=\\s*\\S+"]
-        if {![regexp "^decision$clock\\s*=\\s*(\\S+)" $found -> voltage]
-            || ![string is double -strict $voltage]} {
-            error "no decision at clock $clock"
-        }
-        lappend result [expr {$voltage > $supply / 2.0 ? 1 : 0}]
-    }
-    return $result
+    return [read_decisions [command [join $lines \n]] $clocks $supply]
 }
 
 # Threshold trial: the decision at the second rising edge of a fresh run
