@@ -173,3 +173,43 @@ The landed first cut was read netlist by netlist and its whole-modulator deck wa
      - major
      - The bench alternates the error's sign every cycle and prints each capacitor's held value against the applied error and the charge drawn in each phase 2; the park switch now opens when the toggle moves and closes with phase 2, a full non-overlap after the sampling switch opens.
      - Rows ``injection_store`` (held error 1.0 to 9.6%, at most 25%; a capacitor storing V2 against the common mode reads about 800%) and ``injection_droop`` (0.026 mV worst, at ff_hot); tcltest cases ``hold-1`` to ``hold-5``.
+
+Review of the converting modulator
+----------------------------------
+
+The converting modulator's spectrum run at tt was repeated with both integrators' outputs and the DAC and injection lines saved, and the loop equations were replayed on that record clock by clock. The injection network, the first integrator and the phase generator were run alone, and the trim's physics was worked through. Figures name the bench that made them; all are schematic figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - Each DAC level's two taps were reached through selection paths of unequal resistance (6.3 to 9.4 kohm on t10 and t12 against 1.2 to 4.4 kohm on t24 and t26), while a common current still flows into both DAC lines at the end of phase 2, so the levels at +/-3 and +/-4 were about 0.45 mV off in the tt spectrum record (HD3 at -68.3 dB).
+     - blocking
+     - The two paths of every level are sized to equal resistance at each corner (within 162, 145 and 278 ohm at tt, ss_cold and ff_hot), with no device added. The row is not met yet: what is left is a static per-level error of 0.12 to 0.26 mV, part of it on the taps themselves. A string of half the resistance could not be judged, because the bench's test-mode stepping skipped a level at every corner (R25).
+     - Row ``sndr_transistor``, met at 76.68 dB at tt in CI, with a per-level residual of 0.131 mV at most in the same record (tran_sndr's post, ``dac_residual_mv``, tcltest cases ``replay_levels-*`` on synthetic ideal-loop records). Row ``dac_settle`` (at most 1e-4 of full scale; 2.35e-4 at ss_cold and 3.25e-4 at ff_hot in CI, 1.52e-4 at tt in a ``signoff sim`` run where CI's tt run skipped a level, against 1.24e-3 at tt before), pending.
+   * - R24
+     - The comparator tails started 70 ps (tt) and 39 ps (ff_hot) after the second integrator's virtual-ground switches opened, and nothing measured the direct and delayed injection paths apart.
+     - blocking
+     - The flash clock comes from the late-phase ramp, so the tails start 1.43 to 4.58 ns after p2e falls, with no device added. A bench with OTA2, the injection network and the clocked flash on V2 holds the error's sign for whole cycles and fits both paths apart, with a leak of V2. The 12Cu hold capacitor now leaves the virtual ground on the early phase-2 edge.
+     - Rows ``flash_clock_lag`` (at least 1 ns) and ``injection_balance`` (at most 5%; 1.57% at tt, 1.66% at ss_cold, 2.61% at ff_hot); the wake-up rows stay pending, their remaining misses traced to the flash's kick on V2 (R25).
+   * - R25
+     - A comparator's threshold follows the impedance it is driven from. Through the TEST path comparator 9 reads +19.35 mV against about +7 mV for the slice alone; in the flash on its divider the end comparators sit 76 to 108 mV from their taps at tt, the tail edge pushes every tap up 70 to 160 mV and V2 dips by 16 to 20% of itself, and the V2 and test switches give the input pairs different source resistances.
+     - blocking
+     - Not fixed in this revision. Runs outside sign-off point at a tail held at VSS in reset with the branches released about 8 ns after the edge, and matched V2 and test switches; each needs the drawn slice redrawn.
+     - Row ``threshold_source`` (at most 1 mV between the test path and V2 for comparators 0, 9 and 17; 17.43 mV at tt, 43.65 mV at ff_hot), pending.
+   * - R26
+     - No sizing of a branch-capacitor trim meets the plan's 4.3 to 5.7 mV step window, since the step follows I/gm.
+     - blocking for the plan's window
+     - The window is dropped and the locked span and error rows stand. The search through the TEST path with a drive offset chosen from each corner's step is not built yet.
+     - Rows ``trim_error`` and ``trim_span``, pending with their figures.
+   * - R27
+     - The spectrum figure moved with the simulator's tolerance: 64.79 dB at CI's options against 68.21 dB at reltol=1e-4 with trtol=0.5 on the same revision.
+     - blocking for the row's meaning
+     - The step is set by ngspice's charge tolerance floor. With chgtol=1e-16 the previous revision reads 68.21 dB at reltol=1e-3 and at reltol=1e-4 (trtol 0.5 and 5), the same as the tightest earlier run, so that figure is converged. Those options cost 2.1 times CI's CPU (2000 timepoints a clock), more than CI's 120 minutes allow for the 273-clock record, so CI keeps its options. This revision reads 76.68 dB at CI's options and was not run at the tighter floor, so its converged figure is not known.
+     - The two chgtol=1e-16 runs at tt in doc/design_notes.md ("Spectrum figure set by the simulator's charge tolerance"), with their options, figures and CPU; row ``sndr_transistor``, pending.

@@ -38,6 +38,8 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 | phase_gen | EN synchroniser, clock gate, reset release count, non-overlapping phases, ping-pong toggle, comparator clock and supply header, in hand-written transistor logic |
 | tgate | transmission gate |
 
+The trim-search FSM is synthesisable SystemVerilog in `rtl/trim_fsm.sv`, a separate block beside the macro that drives TRIM during the tester's search and passes the fuses to it in normal operation (ports and timing in doc/datasheet.md). `rtl/flash_comparator.sv` is the real-number comparator that its bench uses. The FSM goes through the kit's stock OpenROAD flow with `flow/config.mk`, `flow/constraint.sdc` and `scripts/trim_fsm_flow.tcl`.
+
 ## Pins
 
 | pin | direction | function |
@@ -55,18 +57,18 @@ Each block is one hand-written SPICE subcircuit in `spice/`, with the reason for
 
 ## Results
 
-Every figure below is a schematic figure (only the comparator slice is drawn, and the modulator still simulates its schematic) unless its run names the extracted slice; the real-number model is not built, so there is no model figure yet. Unmet rows are listed with their reasons in `signoff/pending`, which CI prints.
+Every figure below is a schematic figure (only the comparator slice is drawn, and the modulator still simulates its schematic) unless its run names the extracted slice. The real-number model's loop core is built but not yet characterised from the blocks, so no row has a model figure yet. Unmet rows are listed with their reasons in `signoff/pending`, which CI prints.
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| SNDR at -4 dBFS, transistors | >= 72 dB | 64.8 dB | | | tran_sndr |
-| DC transfer error, vin_fs -0.5 / 0 / 0.5 | <= 1 %FS | at most 0.174 % | at most 0.174 % | at most 0.087 % | dc_transfer |
-| wake-up time | <= 3 us | 3.49 us | no settled clock in 28 | no settled clock in 28 | wakeup |
-| wake-up, input 2 mV off a DAC level | <= 3 us | 2.24 us | no settled clock in 28 | no settled clock in 28 | wakeup |
-| wake-up, EN at three clock phases | <= 3 us | 3.44 to 4.64 us | | | wakeup |
-| active power | <= 300 uW | 224.9 uW | | | power |
+| SNDR at -4 dBFS, transistors | >= 72 dB | 76.68 dB | | | tran_sndr |
+| DC transfer error, vin_fs -0.5 / 0 / 0.5 | <= 1 %FS | at most 0.260 % | at most 0.260 % | at most 0.174 % | dc_transfer |
+| wake-up time | <= 3 us | 6.30 us | 6.61 us | no settled clock in 28 | wakeup |
+| wake-up, input 2 mV off a DAC level | <= 3 us | 5.05 us | 2.86 us | no settled clock in 28 | wakeup |
+| wake-up, EN at three clock phases | <= 3 us | 6.20 to 6.40 us | | | wakeup |
+| active power | <= 300 uW | 224.8 uW | | | power |
 | bias start-up | <= 1 us | 0.317 us | 0.411 us | 0.274 us | bias_startup |
-| power-down current | <= 2 uA | 0.035 uA | 0.008 uA | 1.43 uA | powerdown |
+| power-down current | <= 2 uA | 0.036 uA | 0.008 uA | 1.44 uA | powerdown |
 | pin current in power-down, worst pin | <= 10 nA | 0.027 nA | 0.0016 nA | 3.75 nA | powerdown |
 | phase margin, integrator 1 | >= 55 deg | 86.8 | 102.4 | 72.6 | ota_loop |
 | phase margin, integrator 2 | >= 55 deg | 63.8 | 74.2 | 58.8 | ota_loop |
@@ -76,24 +78,34 @@ Every figure below is a schematic figure (only the comparator slice is drawn, an
 | OTA DC gain, integrator 1 / 2 | (model input) | 55.0 / 54.6 dB | 56.6 / 56.1 dB | 52.9 / 52.5 dB | ota_loop |
 | full-scale step left at phase end, integrator 1 / 2 | <= 0.1 % | 0.014 / 0.004 % | 0.020 / 0.047 % | 0.005 / 0.051 % | integrator_settle |
 | output common mode settled after enable, integrator 1 / 2 | <= 1.3 us | 1.06 / 0.90 us | 1.21 / 0.90 us | 0.75 / 0.75 us | ota_start |
-| phase non-overlap | >= 5 ns | 9.7 ns | 19.1 ns | 6.5 ns | phase_gen |
+| phase non-overlap | >= 5 ns | 9.9 ns | 19.5 ns | 6.6 ns | phase_gen |
 | loop release after EN | >= 1.3 us | 1.72 us | 1.73 us | 1.57 us | phase_gen |
-| held injection error / droop | <= 25 % / 0.5 mV | 4.2 % / 0.0001 mV | 9.6 % / 0.0000 mV | 1.0 % / 0.026 mV | injection_hold |
+| comparator clock after the second integrator's virtual ground opens | >= 1 ns | 2.40 ns | 4.58 ns | 1.43 ns | phase_gen |
+| held injection error / droop | <= 25 % / 0.5 mV | 5.4 % / 0.0001 mV | 10.1 % / 0.0000 mV | 1.6 % / 0.026 mV | injection_hold |
+| direct against delayed injection path | <= 5 % | 1.57 % | 1.66 % | 2.61 % | injection_balance |
+| DAC level error at the end of phase 2, after gain and offset | <= 1e-4 of full scale | no figure (level +8 skipped in test mode) | 2.35e-4 | 3.25e-4 | dac_settle |
 | trim span, schematic slice | >= 30 mV | 37.3 mV | 27.1 mV | 42.3 mV | trim_range |
 | trim step, schematic slice | 4.3 to 5.7 mV | 5.41 to 6.37 mV | 4.06 to 4.77 mV | 6.10 to 7.05 mV | trim_range |
 | trim span, extracted slice | >= 30 mV | 30.6 mV | 21.5 mV | 36.9 mV | trim_range (comparator.toml) |
 | trim step, extracted slice | 4.3 to 5.7 mV | 4.49 to 5.00 mV | 3.14 to 3.56 mV | 5.36 to 5.83 mV | trim_range (comparator.toml) |
 | pre-trim offset sigma, comparator 9, 30 samples | <= 10 mV | 6.29 mV | 4.19 mV | 8.35 mV | trim |
 | threshold error after trim, 30 samples | <= 4 mV | | | 5.91 mV worst, 17 of 90 over | trim |
-| comparator 9's threshold in test mode | <= 11.1 mV | 19.35 mV | | | test_mode |
+| comparator 9's threshold in test mode | <= 11.1 mV | 22.35 mV | | | test_mode |
+| thresholds of comparators 0, 9, 17 through the TEST path against through V2 | <= 1 mV | 17.43 mV | no figure (singular matrix) | 43.65 mV | threshold_source |
+| trim-search FSM bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | trim_fsm (RTL) |
+| FSM routing violations, worst setup / hold slack with 5% derate | 0, >= 0 ns | 0, 184.6 / 0.132 ns (slow and fast corners) | | | trim_fsm_flow (routed) |
 
-Every whole-modulator run of this revision reached its end at every corner in CI. The figures come from CI's run of this revision (clean clone, 4194 s), the extracted trim rows from signoff/comparator.toml in the same run; a blank cell is a corner that the row does not name or that CI's table does not break out. The DC error is now two counts of the 128-clock mean at most, at every corner: the divider's power-down switch moved from the top of the string, where it dropped up to 35 mV, to its foot (doc/design_notes.md, "Loop gain high at ss_cold: the divider's top switch"). The wake-up time is the clock after which both integrators' updates follow the loop equations replayed from the run's own DOUT; at ss_cold and ff_hot the replay finds no such clock within the 28 recorded, and the misses are in the second integrator's update (doc/design_notes.md, "Wake-up not judged settled at ss_cold and ff_hot"). The power-down current at ff_hot is split as divider 0.682 uA (its taps now rest at VREF), logic 0.477 uA, pins 0.148 uA, integrator 1 0.052 uA, injection 0.040 uA, integrator 2 0.033 uA and bias 0.002 uA. The delayed injection capacitors draw 287 to 371 fF of charge per volt of error change from the virtual ground (injection_hold), against 320 fF nominal and 291 to 355 fF for 4Cu at the three capacitor corners.
+The figures come from CI's run of this revision (`.ci/run` on a clean clone, sign-off 5718 s), the extracted trim rows from signoff/comparator.toml in the same run; a blank cell is a corner that the row does not name or that CI's table does not break out. Every whole-modulator run reached its end at every corner.
+
+The spectrum row is met at 76.68 dB with the two selection paths of every DAC level sized to equal resistance (doc/design_notes.md, "DAC levels settled unequally on their two lines"); the first integrator's replayed per-level residual in the same record is 0.131 mV at most, against 0.45 mV before, and its input gain error -0.38%. The figure is at CI's simulator options, whose charge tolerance floor is loose. On the previous revision a floor of 1e-16 C raised the figure from 64.79 to a converged 68.21 dB at 2.1 times the CPU, which CI cannot afford for 273 clocks; this revision was not run at the tighter floor, so its converged figure is not known (doc/design_notes.md, "Spectrum figure set by the simulator's charge tolerance").
+
+The wake-up rows got worse in this revision (3.49 us at tt before). The comparator clock now starts the tails after the second integrator's virtual ground opens, and the 12Cu hold capacitor leaves on the early edge; the remaining misses follow the flash's kick, which dips V2 by 16 to 20% of itself at each decision and is the same fault that makes thresholds follow their source impedance (threshold_source, doc/design_notes.md, "The flash kick shrinks V2 at the decision"). The comparator is not changed yet. The delayed injection capacitors' charge and the power-down split are as in the design notes.
 
 The leakage figures behind the power-down design are in doc/leakage.md, the design review's findings and their coverage in doc/design_review.rst, and the failures met while designing in doc/design_notes.md.
 
 ## Running it
 
-You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, Tcl 8.6 with tcllib, GNU make and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+You need ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, Tcl 8.6 with tcllib, GNU make, Icarus Verilog, Yosys with its built-in slang reader, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 The main job converts a -4 dBFS tone with the whole modulator in transistors at the typical corner and prints its spectrum figures:
 
@@ -131,11 +143,12 @@ Inside the slice the four input devices and two dummies share one common-centroi
 | the timing deck with `trtol=1` and KLU, previous comparator, 4 to 6 other simulations | 10 | 569 | 3.55 | 9.3 |
 | the same deck with `trtol=1` and the default solver | 10 | 569 | 3.56 | 13.0 |
 
-A converting clock costs 10 to 12 s at `trtol=0.5` with a 2 ns maximum step, and CI runs about 1900 whole-modulator clocks besides 90 trim samples. The trim samples took about 5 minutes each until the slice decks dropped their forced-step window, and now take 60 to 90 s (doc/design_notes.md, "Latch held at its metastable point by long time steps"). CI's wall time is now set by the spectrum run, 273 clocks in 3818 s, which starts first and ends last, so it stays above the 60 minutes it is meant to fit in until a clock costs about 8 s. The long whole-modulator benches set their minutes from these figures (tran_sndr 150, dc_transfer 80, test_mode 40, wakeup 30, the others 20). CI's own wall time is given with the closing run of each revision below.
+A converting clock costs 10 to 12 s at `trtol=0.5` with a 2 ns maximum step on a quiet machine, and CI runs about 1900 whole-modulator clocks besides 90 trim samples. This revision adds dac_settle (45 clocks, about 600 s a corner), injection_balance (25 clocks of a block deck, about 240 s a corner), threshold_source (about 15 minutes a corner) and the FSM's flow (about 9 CPU minutes), about 1.5 CPU-hours in all, so CI's CPU rose to about 9.5 CPU-hours instead of falling toward 4. The spectrum run took 235,402 timepoints (862 a clock) in CI. The trim samples took about 5 minutes each until the slice decks dropped their forced-step window, and now take 60 to 90 s (doc/design_notes.md, "Latch held at its metastable point by long time steps"). CI's wall time is now set by the spectrum run, 273 clocks in 3818 s, which starts first and ends last, so it stays above the 60 minutes it is meant to fit in until a clock costs about 8 s. The long whole-modulator benches set their minutes from these figures (tran_sndr 150, dc_transfer 80, test_mode 40, wakeup 30, the others 20). CI's own wall time is given with the closing run of each revision below.
 
 | CI run | wall time on 8 cores | verdict |
 |---|---|---|
 | `signoff run` of signoff/palisade.toml, previous revision, clean clone | 1485 s | SIGNOFF OPEN, whole-modulator runs stopping early |
 | `signoff run` of signoff/comparator.toml and signoff/palisade.toml, previous revision, clean clone | 2899 s | SIGNOFF OPEN for both, whole-modulator runs stopping early |
 | `signoff run` of signoff/comparator.toml and signoff/palisade.toml, previous revision, clean clone | 6763 s | SIGNOFF OPEN for both, every failing item pending, every run to its end |
-| `.ci/run` whole (install, build, tests and both sign-offs), this revision, clean clone | 4194 s, of which sign-off 4185 s | SIGNOFF OPEN for both, every failing item pending, every run to its end |
+| `.ci/run` whole (install, build, tests and both sign-offs), previous revision, clean clone | 4194 s, of which sign-off 4185 s | SIGNOFF OPEN for both, every failing item pending, every run to its end |
+| `.ci/run` whole, this revision, clean clone, beside two other simulations for its first 85 minutes | about 5727 s, of which sign-off 5718 s | SIGNOFF OPEN for both, every failing item pending, every run to its end |

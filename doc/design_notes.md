@@ -38,7 +38,18 @@ The injection_hold bench first measured only the drift of a held plate, so a cap
 
 The first spectrum run to reach its end read 67.37 dB at tt against 72 dB (tran_sndr, CI). A Hann-window look at the same 256 decisions puts the second harmonic at -57 dBc and the third at -64 dBc. The DC runs show the same curvature: at tt the error is -0.434, 0.087 and 0.174 %FS at -0.5, 0 and 0.5 of full scale. Even-order distortion in a differential loop points to an asymmetry between its two halves, and the DAC taps use different switch types above and below mid-scale, but the cause is not traced yet.
 
-With the divider's span corrected ("Loop gain high at ss_cold") the DC runs read at most 0.17 %FS, two counts of the 128-clock mean, at every corner, but the tt spectrum run read 64.8 dB (`signoff sim`, 5 ns step). The figure rests on five noise bins (4 to 8) of one 256-clock record, so one run's figure scatters by about 1.5 dB; the shortfall itself is not traced.
+With the divider's span corrected ("Loop gain high at ss_cold") the DC runs read at most 0.17 %FS, two counts of the 128-clock mean, at every corner, but the tt spectrum run read 64.8 dB (`signoff sim`, 5 ns step). The figure rests on five noise bins (4 to 8) of one 256-clock record, so one run's figure scatters by about 1.5 dB; the shortfall itself is not traced. It was later traced to the DAC levels ("DAC levels settled unequally on their two lines") and to the simulator's charge tolerance ("Spectrum figure set by the simulator's charge tolerance").
+
+### Spectrum figure set by the simulator's charge tolerance
+
+The tt spectrum deck of the previous revision read 64.79 dB at CI's options (gear, reltol=1e-3, trtol=0.5) and more as the step control tightened, up to 68.21 dB at reltol=1e-4 with trtol=0.5. Two more runs of the same deck and revision (`signoff sim` tran_sndr at tt, with an `option` line ahead of the transient, each beside six to nine other simulations) added a charge tolerance of 1e-16 C in place of ngspice's default 1e-14 C:
+
+| options | timepoints a clock | iterations a timepoint | CPU | sndr_db |
+|---|---|---|---|---|
+| reltol=1e-3, trtol=0.5, chgtol=1e-16 | 2000 | 2.94 | 8058 s | 68.21 |
+| reltol=1e-4, trtol=5, chgtol=1e-16 | 2000 | 3.07 | 8474 s | 68.21 |
+
+Both read exactly the 68.21 dB of the reltol=1e-4, trtol=0.5 run, although their reltol and trtol differ tenfold, and both take the same 545,800 timepoints, so the step is set by the charge floor alone. ngspice bounds each step's local truncation error by the larger of reltol times a capacitor's charge and chgtol, and at the default chgtol the floor is far above the charge of every integrator capacitor (reltol times about 0.5 pC is 5e-16 C), so the capacitors' charge was integrated with a loose step. The figure of that revision is therefore 68.21 dB converged, and the 3.4 dB gap was the simulator's. The converged options cost 2.1 times the CPU of CI's, about 8,000 s for the 273 clocks, which does not fit CI's 120 minutes while the spectrum run sets CI's wall time, so CI keeps its options and its spectrum figure is not a converged one. A run of this revision at chgtol=1e-15, to find a cheaper floor, was stopped unfinished to give CI the cores, so neither this revision's converged figure nor the cost of a looser floor is known.
 
 ### Loop gain high at ss_cold: the divider's top switch
 
@@ -123,7 +134,9 @@ In test mode a comparator that decided low in the previous clock needed up to 1.
 
 A second attempt halved the string's resistance (rhigh segments 4 um wide, 61 uA from VREF, 249.5 uW at tt in power, against 224.8 uW). dac_settle could not read it: in test mode the flash skipped level +8 at tt and ff_hot and level -4 at ss_cold, so the post failed at every corner (`signoff sim`, schematic). The skipped codes are the test-mode hysteresis above, which follows the comparators' kick ("Flash thresholds depend on the path to their inputs"), so the string change was not landed, and the bench's stepping needs a comparator whose threshold does not follow its source before this attempt can be judged.
 
-The spectrum bench now records V1, and its post replays the first integrator's update against the run's own DOUT and input, fits one term a level with an input gain term, and prints the largest per-level term left after the best gain and offset as a DAC error in mV (dac_residual_mv). tran_sndr was not run with it here.
+The loop core of the real-number model (`rtl/palisade_model.sv`) was run with these per-level errors, taken raw from the dac_settle runs at tt (gain and offset left in), for 16384 clocks at -4 dBFS with the tone in bin 67, and read with the spectrum procedure of tran_sndr. It has no thermal noise, so these are estimates of the DAC's share alone: 86.21 dB with ideal levels, 63.15 dB with the old sizing's levels and 84.07 dB with equal paths, and 85.93 dB with equal paths and the injection paths and leak of the injection_balance run at tt (0.9847, 1.0004, 0.0157 of V2 a clock). The old sizing's estimate lies below the previous revision's converged 68.21 dB ("Spectrum figure set by the simulator's charge tolerance"), since this bench's common current is about twice the loop's and overstates the levels' errors. With equal paths the levels no longer limit the loop in this estimate.
+
+The spectrum bench now records V1, and its post replays the first integrator's update against the run's own DOUT and input, fits one term a level with an input gain term, and prints the largest per-level term left after the best gain and offset as a DAC error in mV (dac_residual_mv). In CI's run of this revision tran_sndr read 76.68 dB at tt with equal paths, against 64.79 dB before at the same simulator options, with a per-level residual of 0.131 mV at most (level -6) and an input gain error of -0.38%. CI's dac_settle run at tt skipped level +8 in test mode and gave no figure, so the bench's stepping is not robust yet.
 
 ## Comparator and flash
 
