@@ -145,7 +145,7 @@ Inside the slice the four input devices and two dummies share one common-centroi
 | the timing deck with `trtol=1` and KLU, previous comparator, 4 to 6 other simulations | 10 | 569 | 3.55 | 9.3 |
 | the same deck with `trtol=1` and the default solver | 10 | 569 | 3.56 | 13.0 |
 
-A converting clock costs 12 to 14 s at `trtol=0.5` with a 2 ns maximum step on a quiet machine (the equal-resistance DAC paths and the later comparator clock added 8% to the timepoints of a clock), and CI runs about 1900 whole-modulator clocks besides 90 trim samples. This revision adds dac_settle (45 clocks, about 600 s a corner), injection_balance (25 clocks of a block deck, about 240 s a corner), threshold_source (about 15 minutes a corner) and the FSM's flow (about 9 CPU minutes), about 1.5 CPU-hours in all, so CI's CPU rose to about 9.5 CPU-hours instead of falling toward 4. The spectrum run took 235,402 timepoints (862 a clock) in CI. The trim samples took about 5 minutes each until the slice decks dropped their forced-step window, and now take 60 to 90 s (doc/design_notes.md, "Latch held at its metastable point by long time steps"). CI's wall time is now set by the spectrum run, 273 clocks in 3818 s, which starts first and ends last, so it stays above the 60 minutes it is meant to fit in until a clock costs about 8 s. The long whole-modulator benches set their minutes from these figures (tran_sndr 150, dc_transfer 80, test_mode 40, wakeup 30, the others 20). CI's own wall time is given with the closing run of each revision below.
+A converting clock costs 12 to 14 s at `trtol=0.5` with a 2 ns maximum step on a quiet machine (this revision's circuit changes added 8% to the timepoints of a clock), and CI runs about 1900 whole-modulator clocks besides 90 trim samples. This revision adds dac_settle (45 clocks, about 600 s a corner), injection_balance (25 clocks of a block deck, about 240 s a corner), threshold_source (about 15 minutes a corner) and the FSM's flow (about 9 CPU minutes), about 1.5 CPU-hours in all, so CI's CPU rose to about 9.5 CPU-hours instead of falling toward 4. The spectrum run took 235,402 timepoints (862 a clock) in CI. The trim samples took about 5 minutes each until the slice decks dropped their forced-step window, and now take 60 to 90 s (doc/design_notes.md, "Latch held at its metastable point by long time steps"). CI's wall time is now set by the spectrum run, 273 clocks in 3818 s, which starts first and ends last, so it stays above the 60 minutes it is meant to fit in until a clock costs about 8 s. The long whole-modulator benches set their minutes from these figures (tran_sndr 150, dc_transfer 80, test_mode 40, wakeup 30, the others 20). CI's own wall time is given with the closing run of each revision below.
 
 | CI run | wall time on 8 cores | verdict |
 |---|---|---|
