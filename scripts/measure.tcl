@@ -1,7 +1,6 @@
 # Waveform measurements
 package require Tcl 8.6
 package require math::fourier
-package require math::linearalgebra
 
 namespace eval ::measure {
     namespace export read_text read_table column sample_at crossing window_mean worst \
@@ -436,16 +435,7 @@ proc ::measure::line_fit {positions values} {
     if {[llength [lsort -unique -real $positions]] < 2} {
         error "measure: line_fit needs at least two distinct positions"
     }
-    set mean_x [expr {[tcl::mathop::+ {*}$positions] / double($count)}]
-    set mean_y [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $positions y $values {
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    set slope [expr {$sxy / $sxx}]
-    return [list [expr {$mean_y - $slope * $mean_x}] $slope]
+    return [least_squares [lmap position $positions {list 1.0 $position}] $values]
 }
 
 # Take the best gain and offset out of a value per level; returns a dict of level to residual
@@ -500,34 +490,24 @@ proc ::measure::replay_levels {x y v1 {min_count 3}} {
         error "measure: only [llength $kept] levels met $min_count times or more"
     }
 
-    # Build the normal equations of miss = g X + sum of a(q) [Y = q]
+    # Fit miss = g X + sum of a(q) [Y = q]
     set width [expr {[llength $kept] + 1}]
-    set normal [math::linearalgebra::mkMatrix $width $width 0.0]
-    set right [math::linearalgebra::mkVector $width 0.0]
-    set fitted 0
+    set rows {}
+    set misses {}
     for {set n 0} {$n < $count - 1} {incr n} {
         set column [lsearch -exact $kept [lindex $codes $n]]
         if {$column < 0} {
             continue
         }
         set xn [lindex $x $n]
-        set miss [expr {[lindex $v1 $n+1] - [lindex $v1 $n] - ($xn - [lindex $y $n]) / 2.0}]
         set row [lrepeat $width 0.0]
         lset row 0 $xn
         lset row [expr {$column + 1}] 1.0
-        for {set i 0} {$i < $width} {incr i} {
-            set ri [lindex $row $i]
-            if {$ri == 0.0} {
-                continue
-            }
-            lset right $i [expr {[lindex $right $i] + $ri * $miss}]
-            for {set j 0} {$j < $width} {incr j} {
-                lset normal $i $j [expr {[lindex $normal $i $j] + $ri * [lindex $row $j]}]
-            }
-        }
-        incr fitted
+        lappend rows $row
+        lappend misses [expr {[lindex $v1 $n+1] - [lindex $v1 $n] - ($xn - [lindex $y $n]) / 2.0}]
     }
-    set solution [math::linearalgebra::solveGauss $normal $right]
+    set fitted [llength $rows]
+    set solution [least_squares $rows $misses]
 
     # A DAC error of d volts differential at level Y moves V1 by -d / (2 VREF)
     set terms [dict create]
