@@ -192,7 +192,7 @@ The converting modulator's spectrum run at tt was repeated with both integrators
      - Each DAC level's two taps were reached through selection paths of unequal resistance (6.3 to 9.4 kohm on t10 and t12 against 1.2 to 4.4 kohm on t24 and t26), while a common current still flows into both DAC lines at the end of phase 2, so the levels at +/-3 and +/-4 were about 0.45 mV off in the tt spectrum record (HD3 at -68.3 dB).
      - blocking
      - The two paths of every level are sized to equal resistance at each corner (within 162, 145 and 278 ohm at tt, ss_cold and ff_hot), with no device added. The row is not met yet: what is left is a static per-level error of 0.12 to 0.26 mV, part of it on the taps themselves. A string of half the resistance could not be judged, because the bench's test-mode stepping skipped a level at every corner (R25).
-     - Row ``sndr_transistor``, met at 76.68 dB at tt in CI, with a per-level residual of 0.131 mV at most in the same record (tran_sndr's post, ``dac_residual_mv``, tcltest cases ``replay_levels-*`` on synthetic ideal-loop records). Row ``dac_settle`` (at most 1e-4 of full scale; 2.35e-4 at ss_cold and 3.25e-4 at ff_hot in CI, 1.52e-4 at tt in a ``signoff sim`` run where CI's tt run skipped a level, against 1.24e-3 at tt before), pending.
+     - Row ``sndr_transistor``, met at 76.68 dB at tt in CI, with a per-level residual of 0.131 mV at most in the same record (tran_sndr's post, ``dac_residual_mv``, tcltest cases ``replay_levels-*`` on synthetic ideal-loop records). Row ``dac_settle`` (at most 1e-4 of full scale; 2.25e-4 at ss_cold and 3.27e-4 at ff_hot in CI, 1.52e-4 at tt in a ``signoff sim`` run where CI's tt run skipped a level, against 1.24e-3 at tt before), pending.
    * - R24
      - The comparator tails started 70 ps (tt) and 39 ps (ff_hot) after the second integrator's virtual-ground switches opened, and nothing measured the direct and delayed injection paths apart.
      - blocking

@@ -83,7 +83,7 @@ Every figure below is a schematic figure (only the comparator slice is drawn, an
 | comparator clock after the second integrator's virtual ground opens | >= 1 ns | 2.40 ns | 4.58 ns | 1.43 ns | phase_gen |
 | held injection error / droop | <= 25 % / 0.5 mV | 5.4 % / 0.0001 mV | 10.1 % / 0.0000 mV | 1.6 % / 0.026 mV | injection_hold |
 | direct against delayed injection path | <= 5 % | 1.57 % | 1.66 % | 2.61 % | injection_balance |
-| DAC level error at the end of phase 2, after gain and offset | <= 1e-4 of full scale | no figure (level +8 skipped in test mode) | 2.35e-4 | 3.25e-4 | dac_settle |
+| DAC level error at the end of phase 2, after gain and offset | <= 1e-4 of full scale | no figure (level +8 skipped in test mode) | 2.25e-4 | 3.27e-4 | dac_settle |
 | trim span, schematic slice | >= 30 mV | 37.3 mV | 27.1 mV | 42.3 mV | trim_range |
 | trim step, schematic slice | 4.3 to 5.7 mV | 5.41 to 6.37 mV | 4.06 to 4.77 mV | 6.10 to 7.05 mV | trim_range |
 | trim span, extracted slice | >= 30 mV | 30.6 mV | 21.5 mV | 36.9 mV | trim_range (comparator.toml) |

@@ -136,7 +136,7 @@ A second attempt halved the string's resistance (rhigh segments 4 um wide, 61 uA
 
 The loop core of the real-number model (`rtl/palisade_model.sv`) was run with these per-level errors, taken raw from the dac_settle runs at tt (gain and offset left in), for 16384 clocks at -4 dBFS with the tone in bin 67, and read with the spectrum procedure of tran_sndr. It has no thermal noise, so these are estimates of the DAC's share alone: 86.21 dB with ideal levels, 63.15 dB with the old sizing's levels and 84.07 dB with equal paths, and 85.93 dB with equal paths and the injection paths and leak of the injection_balance run at tt (0.9847, 1.0004, 0.0157 of V2 a clock). The old sizing's estimate lies below the previous revision's converged 68.21 dB ("Spectrum figure set by the simulator's charge tolerance"), since this bench's common current is about twice the loop's and overstates the levels' errors. With equal paths the levels no longer limit the loop in this estimate.
 
-The spectrum bench now records V1, and its post replays the first integrator's update against the run's own DOUT and input, fits one term a level with an input gain term, and prints the largest per-level term left after the best gain and offset as a DAC error in mV (dac_residual_mv). In CI's run of this revision tran_sndr read 76.68 dB at tt with equal paths, against 64.79 dB before at the same simulator options, with a per-level residual of 0.131 mV at most (level -6) and an input gain error of -0.38%. CI's dac_settle run at tt skipped level +8 in test mode and gave no figure, so the bench's stepping is not robust yet.
+The spectrum bench now records V1, and its post replays the first integrator's update against the run's own DOUT and input, fits one term a level with an input gain term, and prints the largest per-level term left after the best gain and offset as a DAC error in mV (dac_residual_mv). In CI's run of this revision tran_sndr read 76.68 dB at tt with equal paths, against 64.79 dB before at the same simulator options, with a per-level residual of 0.131 mV at most (level -6) and an input gain error of -0.38%. CI's dac_settle runs read 2.25e-4 at ss_cold (0.180 mV, level +3) and 3.27e-4 at ff_hot (0.262 mV); its run at tt skipped level +8 in test mode and gave no figure, so the bench's stepping is not robust yet.
 
 ## Comparator and flash
 
