@@ -213,3 +213,8 @@ The converting modulator's spectrum run at tt was repeated with both integrators
      - blocking for the row's meaning
      - The step is set by ngspice's charge tolerance floor. With chgtol=1e-16 the previous revision reads 68.21 dB at reltol=1e-3 and at reltol=1e-4 (trtol 0.5 and 5), the same as the tightest earlier run, so that figure is converged. Those options cost 2.1 times CI's CPU (2000 timepoints a clock), more than CI's 120 minutes allow for the 273-clock record, so CI keeps its options. This revision reads 76.68 dB at CI's options and was not run at the tighter floor, so its converged figure is not known.
      - The two chgtol=1e-16 runs at tt in doc/design_notes.md ("Spectrum figure set by the simulator's charge tolerance"), with their options, figures and CPU; row ``sndr_transistor``, pending.
+   * - R28
+     - The power-down pin current row and the operating conditions did not state their input drive.
+     - documents
+     - The row names mid-scale inputs, and the datasheet gives the source resistance and asks for a buffer.
+     - README, "Results", and datasheet, "Operating conditions".

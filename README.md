@@ -69,7 +69,7 @@ Every figure below is a schematic figure (only the comparator slice is drawn, an
 | active power | <= 300 uW | 224.8 uW | | | power |
 | bias start-up | <= 1 us | 0.317 us | 0.411 us | 0.274 us | bias_startup |
 | power-down current | <= 2 uA | 0.036 uA | 0.008 uA | 1.44 uA | powerdown |
-| pin current in power-down, worst pin | <= 10 nA | 0.027 nA | 0.0016 nA | 3.75 nA | powerdown |
+| pin current in power-down, worst pin, INP and INN at 0.4 V | <= 10 nA | 0.027 nA | 0.0016 nA | 3.75 nA | powerdown |
 | phase margin, integrator 1 | >= 55 deg | 86.8 | 102.4 | 72.6 | ota_loop |
 | phase margin, integrator 2 | >= 55 deg | 63.8 | 74.2 | 58.8 | ota_loop |
 | CMFB phase margin, integrator 1 | >= 45 deg | 54.3 | 52.1 | 56.4 | ota_loop |
@@ -100,6 +100,8 @@ The figures come from CI's run of this revision (`.ci/run` on a clean clone, sig
 The spectrum row is met at 76.68 dB with the two selection paths of every DAC level sized to equal resistance (doc/design_notes.md, "DAC levels settled unequally on their two lines"); the first integrator's replayed per-level residual in the same record is 0.131 mV at most, against 0.45 mV before, and its input gain error -0.38%. The figure is at CI's simulator options, whose charge tolerance floor is loose. On the previous revision a floor of 1e-16 C raised the figure from 64.79 to a converged 68.21 dB at 2.1 times the CPU, which CI cannot afford for 273 clocks; this revision was not run at the tighter floor, so its converged figure is not known (doc/design_notes.md, "Spectrum figure set by the simulator's charge tolerance").
 
 The wake-up rows got worse in this revision (3.49 us at tt before). The comparator clock now starts the tails after the second integrator's virtual ground opens, and the 12Cu hold capacitor leaves on the early edge; the remaining misses follow the flash's kick, which dips V2 by 16 to 20% of itself at each decision and is the same fault that makes thresholds follow their source impedance (threshold_source, doc/design_notes.md, "The flash kick shrinks V2 at the decision"). The comparator is not changed yet. The delayed injection capacitors' charge and the power-down split are as in the design notes.
+
+The power-down pin current row holds for inputs at mid-scale, as the powerdown bench drives them. With a full-scale input held through power-down, the pin held at 0 V draws more than the 10 nA of that row, because the first integrator's DAC switches then hold the reference against it.
 
 The leakage figures behind the power-down design are in doc/leakage.md, the design review's findings and their coverage in doc/design_review.rst, and the failures met while designing in doc/design_notes.md.
 

@@ -9,6 +9,7 @@ palisade-sigma converts a differential analog input into an 18-line thermometer 
 | supply VDD | 1.08 to 1.32 V |
 | reference VREF | 0.8 V, about 30 uA into the divider |
 | input common mode | 0.4 V |
+| input source resistance | 100 ohm per pin or less, as in every conversion figure |
 | full scale | +/-0.8 V differential |
 | clock | 3.2 MHz, 50 % duty cycle, high is phase 1 |
 | temperature | -20 to 105 C |
@@ -16,6 +17,8 @@ palisade-sigma converts a differential analog input into an 18-line thermometer 
 ## Normal operation
 
 Hold EN low to power the macro down; the clock may keep running. When EN rises, the bias and both OTAs start at once, EN is synchronised on two CLK edges, the loop is held in reset for four more clocks, and then it is released on a rising CLK edge, about 1.9 us after EN. DOUT[17:0] changes a few nanoseconds after each rising CLK edge and must be read on the falling edge. The quantizer output is Y = (number of DOUT lines high - 9) / 9 of full scale, delayed by one clock against the input.
+
+INP and INN are switched-capacitor inputs. Each pin draws an average current in proportion to its distance from 0.4 V, so the source resistance turns that current into a gain error. A source of tens of kilohms per pin takes up most of the 1% of full scale allowed for DC transfer error, and an unbuffered resistive divider of 100 kohm or more exceeds it, so buffer such a source.
 
 RSTL high holds both integrators and the injection network in reset at any time; the comparators keep deciding.
 

@@ -365,7 +365,7 @@ The whole-modulator decks asked for KLU with an `.option klu` line in their shar
 
 ### Divider string open, then powered taps in power-down
 
-The first divider had t36 and vref as separate ports with nothing between them, so the string carried no current. Later, with the switch drivers on the gated supply, every PMOS switch half turns on in power-down, and a string held at VREF would have fed the OTAs' preset devices through them. The power-down switch is now a PMOS at the top of the string, so every tap falls to VSS in power-down. That switch later cost the DC gain ("Loop gain high at ss_cold: the divider's top switch") and moved to the foot of the string, so the taps now sit at VREF in power-down. The phase lines are by then driven from the always-on supply and stay off, and the tap selection's PMOS switches, which do half turn on, lead only to off switches. The powerdown bench (`signoff sim`, schematic) read 1.43 uA at ff_hot against 0.77 uA before, 0.68 uA of it from the reference pin, and 3.75 nA on the worst pin against 7.83 nA.
+The first divider had t36 and vref as separate ports with nothing between them, so the string carried no current. Later, with the switch drivers on the gated supply, every PMOS switch half turns on in power-down, and a string held at VREF would have fed the OTAs' preset devices through them. The power-down switch is now a PMOS at the top of the string, so every tap falls to VSS in power-down. That switch later cost the DC gain ("Loop gain high at ss_cold: the divider's top switch") and moved to the foot of the string, so the taps now sit at VREF in power-down. The phase lines are by then driven from the always-on supply and stay off, and the tap selection's PMOS switches, which do half turn on, lead only to off switches. The powerdown bench (`signoff sim`, schematic) read 1.43 uA at ff_hot against 0.77 uA before, 0.68 uA of it from the reference pin, and 3.75 nA on the worst pin against 7.83 nA, with both inputs at 0.4 V.
 
 ### Phase non-overlap too short at ff_hot
 
