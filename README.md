@@ -156,3 +156,4 @@ A converting clock costs 12 to 14 s at `trtol=0.5` with a 2 ns maximum step on a
 | `signoff run` of signoff/comparator.toml and signoff/palisade.toml, previous revision, clean clone | 6763 s | SIGNOFF OPEN for both, every failing item pending, every run to its end |
 | `.ci/run` whole (install, build, tests and both sign-offs), previous revision, clean clone | 4194 s, of which sign-off 4185 s | SIGNOFF OPEN for both, every failing item pending, every run to its end |
 | `.ci/run` whole, this revision, clean clone, beside two other simulations for its first 85 minutes | about 5727 s, of which sign-off 5718 s | SIGNOFF OPEN for both, every failing item pending, every run to its end |
+| `.ci/run` whole, the same circuits and benches after a documentation change, clean clone, nothing else on the machine | about 6270 s, of which sign-off 6258 s (spectrum run 4695 s for the same 235,402 timepoints) | SIGNOFF OPEN for both, every failing item pending, every run to its end |
